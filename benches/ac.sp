@@ -1,0 +1,32 @@
+swale_quad differential loop gain
+
+.param vdd=3.3 vddd=1.2
+.param code=32 round_on=1 short_on=0 reset_on=0 strobe_on=0
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
+.include benches/static_logic.inc
+.include benches/fixture.inc
+
+* unity feedback for the operating point only: the servo holds the output
+* differential at zero through a pole far below the sweep
+eservo servo 0 outn outp 1
+rservo servo vhold 1e9
+cservo vhold 0 1
+vac vstep vhold dc 0 ac 1
+
+.control
+set num_threads=1
+op
+ac dec 20 1 1g
+let vd = v(outp) - v(outn)
+meas ac dc_gain find vdb(vd) at=1
+meas ac ugbw when vdb(vd)=0
+meas ac phase_ugbw find vp(vd) when vdb(vd)=0
+let ugbw_mhz = ugbw / 1e6
+let pm_deg = 180 + phase_ugbw * 180 / pi
+echo "gain_db = $&dc_gain"
+echo "ugbw_mhz = $&ugbw_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,67 @@
+swale_quad calibration at power-up
+
+.param vdd=3.3 vddd=1.2
+.param ramp_us=0 rst_us=20 step_mv=1
+.param step_at={(max(rst_us, ramp_us + 15) + 272) * 1u}
+.csparam step_at={step_at}
+* xtrtol restores the truncation tolerance that XSPICE otherwise cuts to 1;
+* gear, because trap stopped with a timestep too small at start-up
+.options method=gear reltol=1e-4 xtrtol=7
+
+* supplies: avdd from its operating point, or ramped from 0 when ramp_us is set;
+* dvdd is already up. Ramps of 2 and 10 us stalled the solver in some mismatch
+* samples, so the sampled runs start from the operating point
+vavdd avdd 0 pwl(0 {ramp_us > 0 ? 0 : vdd} {max(ramp_us, 1e-3) * 1u} {vdd})
+vdvdd dvdd 0 {vddd}
+
+* the known bridge step for the offset ratio, after done
+vstep vstep 0 pwl(0 0 {step_at} 0 {step_at + 50n} {step_mv * 1m})
+
+* 500 kHz clock and power-on reset from the bench
+vclock clock_source 0 pulse(0 {vddd} 1u 5n 5n 995n 2u)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {rst_us * 1u} 0 {rst_us * 1u + 5n} {vddd})
+rreset reset_source rst_n 50
+
+.include benches/fixture.inc
+
+* calibration logic in Icarus
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/swale_cal.vvp"]
+* one threshold, so that no edge passes through x, which Verilog counts as an edge
+.model into_logic adc_bridge in_low={0.5 * vddd} in_high={0.5 * vddd}
+.model from_logic dac_bridge out_low=0 out_high={vddd}
+abridge_in [clk rst_n ready decision] [clk_d rst_n_d ready_d decision_d] into_logic
+alogic [clk_d rst_n_d ready_d decision_d]
++ [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d reset_d strobe_d done_d limit_d]
++ cal_logic
+abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d reset_d strobe_d done_d limit_d]
++ [trim5 trim4 trim3 trim2 trim1 trim0 round short reset strobe done limit] from_logic
+cdone done 0 5f
+climit limit 0 5f
+
+* the output latch has no reset, so it starts low instead of metastable
+.ic v(xdut.xcomp.q)=0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save outp outn vstep clk rst_n ready done reset trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
++ xdut.cp xdut.cn xdut.bp xdut.bn xdut.e xdut.xfold.vcgy
++ xdut.xref.vb xdut.xref.c2 xdut.xref.e2
+let t_stop = step_at + 12u
+tran 20n $&t_stop 0 1u
+
+let idd = -i(vavdd)
+let vce_ring_a = xdut.cp - xdut.e
+let vce_ring_b = xdut.cn - xdut.e
+let vbc_ring_a = xdut.bp - xdut.cp
+let vbc_ring_b = xdut.bn - xdut.cn
+let vce_fold_replica = xdut.xfold.vcgy - xdut.e
+let vce_ref_q1 = xdut.xref.vb
+let vce_ref_q2 = xdut.xref.c2 - xdut.xref.e2
+let vbc_ref_q2 = xdut.xref.vb - xdut.xref.c2
+wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset trim0 trim1 trim2 trim3 trim4 trim5 idd
++ vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica vce_ref_q1 vce_ref_q2 vbc_ref_q2
+.endc
+.end

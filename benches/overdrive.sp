@@ -1,0 +1,24 @@
+swale_quad junctions at the largest allowed input
+
+.param vdd=3.3 vddd=1.2
+.param code=32 round_on=1 short_on=0 reset_on=0 strobe_on=0
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
+vstep vstep 0 0
+.include benches/static_logic.inc
+.include benches/fixture.inc
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc vstep -0.5 0.5 0.01
+let vce_ring_a = xdut.cp - xdut.e
+let vce_ring_b = xdut.cn - xdut.e
+let vbc_ring_a = xdut.bp - xdut.cp
+let vbc_ring_b = xdut.bn - xdut.cn
+let vce_fold_replica = xdut.xfold.vcgy - xdut.e
+wrdata overdrive_trace.txt vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica
+.endc
+.end

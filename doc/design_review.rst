@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before circuit work, and a second set of cases was
+worked through it later. Each finding below was checked against the circuit
+that is now built. Severity follows the review: serious findings would have
+missed a row of the specification, moderate ones would have weakened a margin
+or a check.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A sign-only search truncates. A seed at -0.215 mV and 125 C ends on
+       code 31 with -0.30 mV, where code 32 holds +0.04 mV.
+     - Serious
+     - trim_dac has a rounding unit into fn, switched by round. The logic
+       keeps it on during the search and turns it off at done, so the held
+       code is the nearest one and the residual stays within half a step.
+     - cal bench, signed residual_uv of every seed; the logic bench sweep is
+       not built yet (pending)
+   * - R2
+     - With avdd ramping over 100 us and rst_n high at 5 us, the wait ends
+       near 1.1 V and a dead amplifier decides the MSB.
+     - Serious
+     - ptat_reference has a ready detector, and the logic counts 16 cycles
+       after a synchronised ready and goes back to the wait whenever ready
+       falls before done. limit marks a search that ends on code 0 or 63.
+     - row ramp_calibration at tt and slow_cold
+   * - R3
+     - A plain delta-Vbe cell puts one collector at avdd minus two Vgs, 1.6
+       to 2.4 V, above BVceo.
+     - Serious
+     - NMOS collector cascodes in the reference as in the folded cascode.
+       Vce is held below 1.2 V in operation and 1.5 V through the ramp, and
+       base-collector forward bias below 0.3 V.
+     - rows cal_vce, cal_vbc, cal_vce_ramp, startup_vce, startup_vbc,
+       startup_vce_ramp, startup_vbc_ramp
+   * - R4
+     - 61 calibration transients of 60 s each take 33 minutes on two cores.
+     - Serious
+     - The transient ends when its windows close, saves only what the
+       measures read, and runs with the XSPICE truncation tolerance restored.
+       A tt run takes about 48 s of CPU, not yet the 30 s planned (pending).
+     - CPU time read from the cal run logs
+   * - R5
+     - A stuck circuit passes cycles, supply current and a one-slope offset.
+       An injector that never turns off passes a current minimum.
+     - Serious
+     - The offset is a ratio against a known bridge step and is refused when
+       the output leaves its linear range. The cal bench prints the output
+       common mode at the end of every reset and the code, and the start-up
+       bench prints the injector current.
+     - rows reset_common_mode_low, reset_common_mode_high, nominal_code,
+       startup_injector; tests of the cal measurement
+   * - R6
+     - level_up at dvdd 1.08 V against a PMOS at avdd 3.6 V, sf, is 1.5 to 2
+       times harder than slow_cold.
+     - Moderate
+     - The latch PMOS are long and narrow against 6 um pull-downs.
+     - crossing run not yet made (pending)
+   * - R7
+     - Single hv MOS see the full 3.6 V supply.
+     - Moderate
+     - None to the topology. The kit rates the thick oxide for a 3.3 V
+       supply with BVdss of at least 5.3 V.
+     - largest hv Vds not yet printed (pending)
+   * - R8
+     - The 27 C code over-corrects the MOS share of the offset at 125 C.
+     - Moderate
+     - Folding sources and sinks carry 256 um2 each, which puts the MOS
+       share near 0.22 mV sigma by hand calculation.
+     - drift bench (stretch row); the MOS-only pre-trim run is not built
+       (pending)
+   * - R9
+     - The NMOS sinks give 15 nV/rtHz instead of 10.
+     - Moderate
+     - The noise budget carries 15.
+     - noise bench, which lists the main contributors
+   * - R10
+     - The ring runs at the low end of the npn13G2 model's fitted range.
+     - Moderate
+     - None to the design. The datasheet will state it.
+     - datasheet (pending)
+   * - R11
+     - A differential input above about 1.6 V breaks the off side's
+       emitter-base junction.
+     - Moderate
+     - The input range is plus and minus 0.5 V, and the input short ties
+       both bases to inn during calibration.
+     - overdrive bench
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A layout pole on cmc costs the CMFB loop 11 degrees while every row
+       still reads the schematic core.
+     - Serious
+     - When the core is drawn, its configuration must hold gain, both phase
+       margins and noise at every corner, and the calibration transients
+       must run on its extracted netlist.
+     - not built yet (pending, ota_core)
+   * - 2
+     - A wrong code leaving -3 mV reads -3000 uV and passes a maximum of 400.
+     - Serious
+     - offset_uv, pretrim_uv and shift_uv are magnitudes. The signed values
+       are printed beside them as residual_uv, pretrim_signed_uv,
+       shift_cold_uv and shift_hot_uv. The stress and model figures must be
+       magnitudes too when they are built.
+     - tests of the cal and drift measurements with negative known answers
+   * - 3
+     - On a 10 ms ramp a current-only ready rises near 2 V, and the search
+       finishes before the analog works.
+     - Serious
+     - ready also needs a divided avdd above vref. It rises at 2.83 V and
+       falls at 2.67 V at tt.
+     - ptat_reference block bench on a 10 ms ramp; row ramp_calibration
+   * - 4
+     - A routing slip swaps the sides of two units; LVS and DRC stay clean and
+       a reader that assumes the planned sides reports 0 uV.
+     - Serious
+     - The stress reader must find each unit's side by tracing its drawn base
+       or collector to the labelled net, and carry a case with two sides
+       swapped.
+     - not built yet (pending, stress)
+   * - 5
+     - A wrong code rails the outputs, s0 reads zero and the ratio gives 0 uV.
+     - Serious
+     - The offset measurement fails unless the differential output stays
+       within 1 V through both slope windows.
+     - test of the cal measurement on a railed trace
+   * - 6
+     - At 0.5 V input the off side's cascode lifts its collector to 1.6 V.
+     - Moderate
+     - The collector cascode gates sit one Vbe replica above e, which holds
+       the balanced Vce at 0.6 to 0.9 V, so the off side stays near 1.1 V.
+     - row overdrive_vce at every corner

@@ -1,0 +1,124 @@
+# SWALE-QUAD
+
+SWALE-QUAD is a microwatt fully differential OTA on IHP SG13G2 for the bridge
+front end of an automotive pressure sensor in a molded package. Its input pair
+is eight npn13G2 units, four a side, placed as an orthogonal centroid ring so
+that package stress cancels. The pair drives a folded cascode in thick-oxide
+MOS, a continuous-time CMFB holds the outputs at the 1.2 V reference, and a
+self-biased PTAT reference biases every block. At every power-up the
+calibration logic shorts the inputs and sets a 6-bit trim DAC into the folding
+nodes by a binary search on a latched comparator, and the code then holds
+until reset. The main figure is the input offset after calibration.
+
+```
+            avdd 3.0..3.6 V                                      dvdd 1.08..1.32 V
+ inp ──┐                                                           ┌──────────────────┐
+ inn ──┤ cal_switches ── input_ring ── folded_cascode ─┬─ outp ──┐ │ swale_cal (SV)   │
+       │  (short)        8 x npn13G2   collector        ├─ outn ──┤ │ binary search    │
+       │                 + dummies     cascodes, fp/fn  │  5 pF   │ └──┬────────────▲──┘
+       │                                  ▲      ▲      │  each   │    │ trim,      │ decision,
+       │                         trim_dac ┘      └ cmfb ◄─ vref   │    │ round,     │ ready
+       │                      (6 bit + round)                     │    │ short,     │
+ clk, rst_n ─► swale_cal                              comparator ◄┘    │ reset,     │
+                                  ▲                                    │ strobe     │
+                                  └──── level_up ◄─ sg13g2_buf_1 ◄─────┘            │
+ ptat_reference ─► bias currents to every block, ready ─► level_down ───────────────┤
+                                                    comparator ─► level_down ───────┘
+```
+
+## Results
+
+Every figure below is from the schematic netlists, judged by
+`signoff run signoff/swale_quad.toml` as CI runs it. Figures are the worst
+over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot
+(ff, 3.6 V, 125 C), and over 20 mismatch seeds where the row has them.
+
+RESULTS_TABLE
+
+Rows not met or not built are listed in `signoff/pending`, which CI prints.
+
+## Using it
+
+The project needs the `signoff` command, the project's sign-off tool, besides
+ngspice, xschem, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
+Python scripts use the standard library alone.
+
+| Command | Does |
+|---|---|
+| `make calibrate` | netlists the cells, builds the logic and runs one calibration at tt; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`) |
+| `make test` | builds everything and runs the tests of the project's own measurements |
+| `bash .ci/run` | the CI job: builds from source, runs `make test`, prints the open items and runs `signoff run` on each configuration in `signoff/` |
+
+## Pins
+
+| Pin | Level | Use |
+|---|---|---|
+| avdd, avss | 3.0 to 3.6 V, 0 V | analog supply; avss is the one ground and the substrate |
+| dvdd | 1.08 to 1.32 V | calibration logic and the kit's standard cells |
+| inp, inn | avdd/2 | bridge outputs, within plus and minus 0.5 V of each other |
+| vref | 1.2 V | output common-mode target, also the ready detector's reference |
+| clk, rst_n | dvdd | 500 kHz clock and power-on reset |
+| outp, outn | avdd | outputs, 5 pF each |
+| done, limit, trim[5:0] | dvdd | calibration finished, search ended on code 0 or 63, and the code held |
+
+## Calibration
+
+| Phase | Cycles | Action |
+|---|---|---|
+| reset | while rst_n is low | inputs shorted, outputs reset, rounding unit on, code 32 |
+| wait | 16 after a synchronised ready | as in reset; the wait starts again whenever ready falls before done |
+| each bit, MSB first | 2 + 16 + 1 | trial bit set with the outputs reset, 16 cycles of integration, one strobe; the bit is kept when outp ends above outn |
+| done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 63 |
+
+A code bit steers its current into fp when set, which lowers outp against
+outn, so an output still above after integration means the trial code falls
+short and the bit is kept. The rounding unit adds one unit current into fn
+during the search, half a step, so that the search ends on the nearest code.
+With the unit on, code 32 gives the DAC no differential current. With the
+supply up at reset the search takes 132 cycles from rst_n, two of them for
+the ready synchroniser.
+
+## Blocks
+
+| Cell | Source | Content |
+|---|---|---|
+| input_ring | `cells/input_ring.py` writes the schematic | eight npn13G2 units in the ring plan, 17 dummies of the 5 x 5 grid |
+| folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks under cmc |
+| cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs summing into the cmc diode |
+| ptat_reference | `cells/ptat_reference.py` writes the schematic | 1:8 delta-Vbe core with NMOS collector cascodes, start-up injector, three PTAT current sinks, ready detector |
+| trim_dac | `cells/trim_dac.sch` | 64 PMOS units of 12.5 nA at 27 C, binary-weighted and steered by PMOS pairs, and the rounding unit |
+| comparator | `cells/comparator.py` writes the schematic | StrongARM latch with PMOS inputs, sense inverters and a NAND latch |
+| cal_switches | `cells/cal_switches.sch` | input short (both bases on inn) and output reset |
+| level_up, level_down | `cells/level_up.sch`, `cells/level_down.sch` | dvdd to avdd and back, thick-oxide MOS |
+
+The top level, `top/swale_quad.spice`, places the cells, the kit's standard
+cell buffers between the logic and level_up, and estimated wire loads between
+blocks. The logic is `rtl/swale_cal.sv`; every top-level transient runs it in
+Icarus through ngspice's d_cosim.
+
+## Benches
+
+| Bench | Prints |
+|---|---|
+| `benches/ac.sp` | differential gain, unity-gain bandwidth and phase margin, in unity feedback |
+| `benches/cmloop.sp` | CMFB loop phase margin, by injection at cmc |
+| `benches/startup.sp` | reference current and settling after 1 and 100 us ramps, injector share, npn13G2 Vce and Vbc |
+| `benches/noise.sp` | input noise at 10 kHz and its six largest contributors |
+| `benches/cal.sp` | the whole circuit through calibration: offset after and before trim, cycles, code, idle current, output common mode at the end of each reset, npn13G2 junctions |
+| `benches/drift.sp` | trim by operating points at 27 C, then the offset shift at -40 C and 125 C |
+| `benches/overdrive.sp` | npn13G2 junctions with the input swept over plus and minus 0.5 V |
+
+The offset after trim is measured by ratio: the output slope at zero input
+against the slope with a 1 mV bridge step, so that gm and the load cancel and
+a dead or railed amplifier gives no figure. The offset before trim comes from
+the first decision's slope, where the DAC gives no differential current,
+scaled by the same gm/C. The noise figure is from .noise and does not include
+the bridge's own resistance. `benches/post` holds the scripts that turn the
+benches' traces into figures, and `tests` their tests. Block benches of the
+reference, DAC and comparator are in `benches/blocks`.
+
+## Design notes
+
+`doc/design_review.rst` holds the review of the plan, and `doc/notes` a short
+note on each design failure met so far, with its cause and fix.
