@@ -50,8 +50,9 @@ Plan review
      - Serious
      - The transient ends when its windows close, saves only what the
        measures read, and runs with the XSPICE truncation tolerance restored.
-       A tt run takes about 48 s of CPU, not yet the 30 s planned (pending).
-     - CPU time read from the cal run logs
+       A cal run takes about 41 s of CPU, not yet the 30 s planned (pending).
+     - the cal decks of the CI run at tt and fast_hot seed 17, rerun alone
+       under time
    * - R5
      - A stuck circuit passes cycles, supply current and a one-slope offset.
        An injector that never turns off passes a current minimum.
@@ -131,8 +132,9 @@ Second review of the plan
      - On a 10 ms ramp a current-only ready rises near 2 V, and the search
        finishes before the analog works.
      - Serious
-     - ready also needs a divided avdd above vref. It rises at 2.83 V and
-       falls at 2.67 V at tt.
+     - ready also needs a divided avdd above vref. The reference block bench
+       at tt shows it rising at 2.83 V and falling at 2.67 V, and at 2.78 V
+       on a 10 ms ramp.
      - ptat_reference block bench on a 10 ms ramp; row ramp_calibration
    * - 4
      - A routing slip swaps the sides of two units; LVS and DRC stay clean and
@@ -152,5 +154,6 @@ Second review of the plan
      - At 0.5 V input the off side's cascode lifts its collector to 1.6 V.
      - Moderate
      - The collector cascode gates sit one Vbe replica above e, which holds
-       the balanced Vce at 0.6 to 0.9 V, so the off side stays near 1.1 V.
+       the balanced Vce at 0.6 to 0.9 V. The overdrive bench reads at most
+       1.09 V at tt over the sweep.
      - row overdrive_vce at every corner

@@ -28,12 +28,44 @@ until reset. The main figure is the input offset after calibration.
 
 ## Results
 
-Every figure below is from the schematic netlists, judged by
-`signoff run signoff/swale_quad.toml` as CI runs it. Figures are the worst
-over the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot
-(ff, 3.6 V, 125 C), and over 20 mismatch seeds where the row has them.
+Every figure below is simulated on the schematic netlists, with estimated
+wire loads, and is the worst over the corners tt (3.3 V, 27 C), slow_cold (ss,
+3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C), and over 20 mismatch seeds
+where the row has them. No layout is drawn yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Figure from |
+|---|---|---|---|---|
+| Differential DC gain | at least 70 dB | 102.0 dB | fast_hot | ac, schematic |
+| Unity-gain bandwidth | at least 1 MHz | 2.80 MHz (2.80 to 3.38) | slow_cold | ac, schematic |
+| Phase margin, differential loop | at least 55 deg | 85.5 deg | slow_cold | ac, schematic |
+| Phase margin, CMFB loop | at least 50 deg | 85.1 deg | fast_hot | cmloop, schematic |
+| Reference current after the ramp (ramps of 1 and 100 us) | at least 0.3 uA | 1.76 uA | slow_cold | startup, schematic |
+| Reference settling after avdd passes 90 % | at most 20 us | 0.58 us | slow_cold, 1 us ramp | startup, schematic |
+| Offset after calibration, typical, no mismatch | at most 400 uV | 126 uV | tt | cal, schematic |
+| Offset after calibration, 20 seeds at every corner | at most 400 uV | 157 uV | fast_hot, seed 17 | cal, schematic |
+| Calibration length | at most 200 cycles | 132 cycles | every run | cal, schematic |
+| Offset before calibration, 20 seeds (stretch) | printed | 3.99 mV largest | tt, seed 1 | cal, schematic |
+| Input noise at 10 kHz | at most 50 nV/rtHz | 22.5 nV/rtHz | fast_hot | noise, schematic |
+| Supply current, idle after calibration | at most 33 uA | 24.4 uA | tt | cal, schematic |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 190 uV | tt, seed 5 | drift, schematic |
+| Stress offset of the drawn ring | at most 5 uV | not built | | |
+| Model against transistors on UGBW | at most 10 % | not built | | |
+| Logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built | | |
+| npn13G2 Vce in operation (cal and startup) | at most 1.2 V | 0.88 V | slow_cold | cal, startup, schematic |
+| npn13G2 Vce through a 100 us ramp (cal) and 1 and 100 us ramps (startup) | at most 1.5 V | 0.88 V | slow_cold | cal, startup, schematic |
+| npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.088 V | fast_hot | cal, schematic |
+| npn13G2 base-collector forward bias through the ramp | at most 0.3 V | 0.77 V, open | slow_cold, 1 us ramp | startup, schematic |
+| npn13G2 Vce at plus and minus 0.5 V input | at most 1.5 V | 1.09 V | tt | overdrive, schematic |
+| Output common mode at the end of each reset | 1.1 to 1.3 V | 1.172 to 1.181 V | fast_hot, slow_cold | cal, schematic |
+| Trim code, nominal tt | 8 to 55 | 31 | tt | cal, schematic |
+| Start-up injector current after settling | at most 1 % of the reference | 0.00015 % | fast_hot, 1 us ramp | startup, schematic |
+| Offset after calibration with avdd ramping over 100 us and rst_n at 5 us | at most 400 uV | 126 uV | tt | cal, schematic |
+
+The figures are from the `signoff run -j 2 signoff/swale_quad.toml` of
+`.ci/run` in a fresh clone, which took 30 minutes on this machine. The
+residual after trim lies within half a step of zero (plus or minus 125 uV at
+27 C), so a circuit with no offset at all ends half a step away, as the
+nominal runs show.
 
 Rows not met or not built are listed in `signoff/pending`, which CI prints.
 
