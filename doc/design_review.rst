@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before circuit work, and a second set of cases was
-worked through it later. Each finding below was checked against the circuit
-that is now built. Severity follows the review: serious findings would have
+worked out on it by reading the plan and the specification. Each finding is
+set below against the circuit that is now built, with the run that covers it
+where one exists. Severity follows the review: serious findings would have
 missed a row of the specification, moderate ones would have weakened a margin
 or a check.
 
