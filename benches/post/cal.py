@@ -52,8 +52,6 @@ def window_slope(trace, start, stop):
     return slope(samples)
 
 
-
-
 def figures(trace):
     trace.columns["vdiff"] = differential(trace)
 
@@ -61,10 +59,7 @@ def figures(trace):
     t_done = first_edge(trace, "done", start=t_reset_release)
     t_end = trace.time[-1]
 
-    step_edges = trace.crossings("vstep", 0.5 * max(trace["vstep"]), start=t_done)
-    if max(trace["vstep"]) <= 0 or not step_edges:
-        raise TraceError("no bridge step after done")
-    t_step = step_edges[0]
+    t_step = first_edge(trace, "vstep", start=t_done)
 
     zero_window = (t_done + SETTLE_S, t_step - 0.2e-6)
     step_window = (t_step + STEP_SETTLE_S, t_end)
@@ -91,11 +86,8 @@ def figures(trace):
     clock = logic_edges(trace, "clk", rising=True, start=t_reset_release)
     cycles = sum(1 for t in clock if t <= t_done)
 
-    code = 0
-    for bit in range(6):
-        level = trace.at(f"trim{bit}", t_end)
-        high = 0.5 * max(trace["clk"])
-        code += (level > high) << bit
+    high = 0.5 * max(trace["clk"])
+    code = sum((trace.at(f"trim{bit}", t_end) > high) << bit for bit in range(6))
 
     return {
         "offset_uv": abs(residual) * 1e6,
