@@ -154,7 +154,7 @@ Second review of the plan
    * - 6
      - At 0.5 V input the off side's cascode lifts its collector to 1.6 V.
      - Moderate
-     - The collector cascode gates sit one Vbe replica above e, which holds
-       the balanced Vce at 0.6 to 0.9 V. The overdrive bench reads at most
-       1.09 V at tt over the sweep.
+     - The collector cascode gates sit one Vbe replica above e. In the CI
+       run the cal bench reads the largest npn13G2 Vce at 0.71 to 0.88 V over
+       the corners, and the overdrive bench at most 1.09 V, at tt.
      - row overdrive_vce at every corner
