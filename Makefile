@@ -5,7 +5,7 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 
 CELLS := input_ring folded_cascode cmfb ptat_reference trim_dac comparator cal_switches level_up level_down
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -1,7 +1,7 @@
 swale_quad differential loop gain
 
 .param vdd=3.3 vddd=1.2
-.param code=32 round_on=1 short_on=0 reset_on=0 strobe_on=0
+.param code=32 round_on=0 short_on=0 reset_on=0 strobe_on=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
@@ -18,6 +18,10 @@ vac vstep vhold dc 0 ac 1
 .control
 set num_threads=1
 op
+let cm_offset_mv = ((v(outp) + v(outn)) / 2 - v(vref)) * 1000
+let cm_error_mv = abs(cm_offset_mv)
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cm_error_mv = $&cm_error_mv"
 ac dec 20 1 1g
 let vd = v(outp) - v(outn)
 meas ac dc_gain find vdb(vd) at=1
