@@ -3,12 +3,15 @@ override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 JOBS ?= $(shell nproc)
 
 CELLS := input_ring folded_cascode cmfb ptat_reference trim_dac comparator cal_switches level_up level_down
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/ota_core.spice
+CORE_PARTS := input_ring folded_cascode cmfb
+SYMBOLS := build/xschem/symbols
 
 .PHONY: all netlists rtl test calibrate signoff clean
 
@@ -35,9 +38,23 @@ signoff: all
 # xschem exits 0 on a missing symbol, so the subckt line is checked as well
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING\|symbol.*not found' $@ || { rm -f $@; exit 1; }
+
+# the core's parts get their symbols from xschem, beside copies of their schematics,
+# and a label that misses a moved pin shows up as an unnamed net
+$(SYMBOLS)/%.sym: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cp $< $(@D)/$*.sch
+	cd $(@D) && $(XSCHEM) --tcl '$(XSCHEM_TCL)' --command 'xschem make_symbol; xschem exit closewindow' $*.sch
+	@test -s $@
+
+build/xschem/ota_core.spice: cells/ota_core.sch $(CORE_PARTS:%=$(SYMBOLS)/%.sym)
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(abspath $(SYMBOLS))' -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt ota_core ' $@ || { echo "no subckt ota_core in $@"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING\|symbol.*not found\|\bnet[0-9]' $@ || { rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -40,27 +40,27 @@ cdone done 0 5f
 climit limit 0 5f
 
 * the output latch has no reset, so it starts low instead of metastable
-.ic v(xdut.xcomp.q)=0
+.ic v(xdut.xbody.xcomp.q)=0
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save outp outn vstep clk rst_n ready done reset trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
-+ xdut.cp xdut.cn xdut.bp xdut.bn xdut.e xdut.xfold.vcgy
-+ xdut.xref.vb xdut.xref.c2 xdut.xref.e2
++ xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e xdut.xbody.xcore.xfold.vcgy
++ xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
 let t_stop = step_at + 12u
 tran 20n $&t_stop 0 1u
 
 let idd = -i(vavdd)
-let vce_ring_a = xdut.cp - xdut.e
-let vce_ring_b = xdut.cn - xdut.e
-let vbc_ring_a = xdut.bp - xdut.cp
-let vbc_ring_b = xdut.bn - xdut.cn
-let vce_fold_replica = xdut.xfold.vcgy - xdut.e
-let vce_ref_q1 = xdut.xref.vb
-let vce_ref_q2 = xdut.xref.c2 - xdut.xref.e2
-let vbc_ref_q2 = xdut.xref.vb - xdut.xref.c2
+let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
+let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
+let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
+let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
+let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
+let vce_ref_q1 = xdut.xbody.xref.vb
+let vce_ref_q2 = xdut.xbody.xref.c2 - xdut.xbody.xref.e2
+let vbc_ref_q2 = xdut.xbody.xref.vb - xdut.xbody.xref.c2
 wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset trim0 trim1 trim2 trim3 trim4 trim5 idd
 + vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica vce_ref_q1 vce_ref_q2 vbc_ref_q2
 .endc

@@ -14,11 +14,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 dc vstep -0.5 0.5 0.01
-let vce_ring_a = xdut.cp - xdut.e
-let vce_ring_b = xdut.cn - xdut.e
-let vbc_ring_a = xdut.bp - xdut.cp
-let vbc_ring_b = xdut.bn - xdut.cn
-let vce_fold_replica = xdut.xfold.vcgy - xdut.e
+let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
+let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
+let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
+let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
+let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
 wrdata overdrive_trace.txt vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica
 .endc
 .end

@@ -16,22 +16,22 @@ vstep vstep 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save avdd xdut.cp xdut.cn xdut.bp xdut.bn xdut.e xdut.xfold.vcgy
-+ xdut.xref.vb xdut.xref.c2 xdut.xref.e2
-+ @n.xdut.xref.xmp2.nsg13_hv_pmos[ids] @n.xdut.xref.xminj.nsg13_hv_pmos[ids]
+save avdd xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e xdut.xbody.xcore.xfold.vcgy
++ xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
++ @n.xdut.xbody.xref.xmp2.nsg13_hv_pmos[ids] @n.xdut.xbody.xref.xminj.nsg13_hv_pmos[ids]
 tran 10n $&t_stop 0 200n
 
 * core branch current and the start-up injector, read off their devices
-let iref = abs(@n.xdut.xref.xmp2.nsg13_hv_pmos[ids])
-let inject = abs(@n.xdut.xref.xminj.nsg13_hv_pmos[ids])
-let vce_ring_a = xdut.cp - xdut.e
-let vce_ring_b = xdut.cn - xdut.e
-let vbc_ring_a = xdut.bp - xdut.cp
-let vbc_ring_b = xdut.bn - xdut.cn
-let vce_fold_replica = xdut.xfold.vcgy - xdut.e
-let vce_ref_q1 = xdut.xref.vb
-let vce_ref_q2 = xdut.xref.c2 - xdut.xref.e2
-let vbc_ref_q2 = xdut.xref.vb - xdut.xref.c2
+let iref = abs(@n.xdut.xbody.xref.xmp2.nsg13_hv_pmos[ids])
+let inject = abs(@n.xdut.xbody.xref.xminj.nsg13_hv_pmos[ids])
+let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
+let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
+let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
+let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
+let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
+let vce_ref_q1 = xdut.xbody.xref.vb
+let vce_ref_q2 = xdut.xbody.xref.c2 - xdut.xbody.xref.e2
+let vbc_ref_q2 = xdut.xbody.xref.vb - xdut.xbody.xref.c2
 wrdata startup_trace.txt avdd iref inject vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b
 + vce_fold_replica vce_ref_q1 vce_ref_q2 vbc_ref_q2
 .endc

@@ -19,36 +19,38 @@ def subcircuits(text):
 
 
 def npn_units():
-    """(hierarchical collector, base, emitter) of every npn13G2 that is not a dummy."""
-    with open(os.path.join(ROOT, "top", "swale_quad.spice")) as handle:
-        top_ports, top_lines = subcircuits(handle.read())["swale_quad"]
-    leaves = {}
-    for path in glob.glob(os.path.join(ROOT, "build", "xschem", "*.spice")):
+    """(collector, base, emitter) probe names of every npn13G2 that is not a dummy."""
+    cells = {}
+    for path in [os.path.join(ROOT, "top", "swale_quad.spice")] + glob.glob(
+            os.path.join(ROOT, "build", "xschem", "*.spice")):
         with open(path) as handle:
-            leaves.update(subcircuits(handle.read()))
-    if not leaves:
+            cells.update(subcircuits(handle.read()))
+    if "ota_core" not in cells:
         raise AssertionError("no netlists in build/xschem: run make first")
 
     units = set()
-    for fields in top_lines:
-        if not fields[0].lower().startswith("x") or fields[-1] not in leaves:
-            continue
-        ports, body = leaves[fields[-1]]
-        nets = dict(zip(ports, fields[1:-1]))
+
+    def walk(cell, path, outer):
+        ports, body = cells[cell]
+        nets = dict(zip(ports, outer))
+
+        def name(net):
+            if net in nets:
+                return nets[net]
+            return f"{path}.{net}"
+
         for device in body:
-            if "npn13G2" not in device:
-                continue
-            terminals = device[1:4]
-            if all(net == "avss" for net in terminals):
-                continue
+            if "npn13G2" in device:
+                terminals = [name(net) for net in device[1:4]]
+                if all(net is None for net in terminals):
+                    continue
+                units.add(tuple(terminals))
+            elif device[0].lower().startswith("x") and device[-1] in cells:
+                walk(device[-1], f"{path}.{device[0]}", [name(net) for net in device[1:-1]])
 
-            def name(net, instance=fields[0]):
-                if net in nets:
-                    outer = nets[net]
-                    return None if outer == "avss" else f"xdut.{outer}"
-                return f"xdut.{instance}.{net}"
-
-            units.add(tuple(name(net) for net in terminals))
+    # the ground of the benches needs no probe
+    top_ports, _ = cells["swale_quad"]
+    walk("swale_quad", "xdut", [None if port == "avss" else port for port in top_ports])
     return units
 
 

@@ -12,15 +12,18 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 BENCH = os.path.join(ROOT, "benches", "cmloop.sp")
 
 LOOP = """two-pole loop with the cmloop bench's node names
-gstage a 0 cmc_drive 0 {gm}
+gstage a 0 driven 0 {gm}
 * gstage sinks current from a, so the loop is inverting here already
 rstage a 0 1meg
 cstage a 0 {c1}
 ebuffer b0 0 a 0 1
 rpole b0 b 1k
 cpole b 0 {c2}
-einvert cmc_sense 0 b 0 1
-vinject cmc_drive cmc_sense dc 0 ac 1
+eoutp outp 0 b 0 1
+eoutn outn 0 b 0 1
+vinject_p sense_p outp dc 0 ac 1
+vinject_n sense_n outn dc 0 ac 1
+edriven driven 0 sense_p 0 1
 """
 
 

@@ -2,6 +2,14 @@
 
 .subckt swale_quad avdd avss dvdd inp inn vref outp outn
 + trim0 trim1 trim2 trim3 trim4 trim5 round short reset strobe decision ready
+* common-mode loop closed at the core's sense pins
+xbody avdd avss dvdd inp inn vref outp outn outp outn
++ trim0 trim1 trim2 trim3 trim4 trim5 round short reset strobe decision ready swale_quad_open
+.ends swale_quad
+
+* the same with the sense pins open, for the common-mode loop bench
+.subckt swale_quad_open avdd avss dvdd inp inn vref outp outn sense_p sense_n
++ trim0 trim1 trim2 trim3 trim4 trim5 round short reset strobe decision ready
 
 * calibration logic into the analog
 xbuf_trim0 trim0_buf trim0 dvdd avss sg13g2_buf_1
@@ -28,9 +36,7 @@ xup_strobe strobe_buf strobe_hv dvdd avdd avss level_up
 
 * amplifier
 xswitches inp inn bp bn outp outn short_hv reset_hv avdd avss cal_switches
-xring bp bn cp cn e avss input_ring
-xfold cp cn e fp fn outp outn cmc ibias_fc avdd avss folded_cascode
-xcmfb outp outn vref cmc ibias_cm avdd avss cmfb
+xcore bp bn outp outn sense_p sense_n vref fp fn ibias_fc ibias_cm avdd avss ota_core
 xdac fp fn code0 code1 code2 code3 code4 code5 round_hv ibias_dac avdd avss trim_dac
 xref avdd avss vref ibias_fc ibias_cm ibias_dac ready_hv ptat_reference
 xcomp outp outn strobe_hv decision_hv avdd avss comparator
@@ -47,4 +53,4 @@ xwire_ibias_fc ibias_fc avss cparasitic c=15f
 xwire_ibias_cm ibias_cm avss cparasitic c=15f
 xwire_ibias_dac ibias_dac avss cparasitic c=15f
 
-.ends swale_quad
+.ends swale_quad_open
