@@ -2,8 +2,11 @@ swale_quad calibration at power-up
 
 .param vdd=3.3 vddd=1.2
 .param ramp_us=0 rst_us=20 step_mv=1
-.param step_at={(max(rst_us, ramp_us + 15) + 272) * 1u}
-.csparam step_at={step_at}
+* the bridge steps zero_us after done and the run stops step_us after that;
+* t_limit only bounds a run whose done never comes, at 200 cycles from the later
+* of reset and supply
+.param zero_us=10 step_us=12
+.csparam t_limit={(max(rst_us, ramp_us + 15) + 400 + zero_us + step_us) * 1u}
 * xtrtol restores the truncation tolerance that XSPICE otherwise cuts to 1;
 * gear, because trap stopped with a timestep too small at start-up
 .options method=gear reltol=1e-4 xtrtol=7
@@ -14,8 +17,6 @@ swale_quad calibration at power-up
 vavdd avdd 0 pwl(0 {ramp_us > 0 ? 0 : vdd} {max(ramp_us, 1e-3) * 1u} {vdd})
 vdvdd dvdd 0 {vddd}
 
-* the known bridge step for the offset ratio, after done
-vstep vstep 0 pwl(0 0 {step_at} 0 {step_at + 50n} {step_mv * 1m})
 
 * 500 kHz clock and power-on reset from the bench
 vclock clock_source 0 pulse(0 {vddd} 1u 5n 5n 995n 2u)
@@ -39,6 +40,16 @@ abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d res
 cdone done 0 5f
 climit limit 0 5f
 
+* the known bridge step for the offset ratio follows done, and the run ends after it
+.model step_delay d_buffer rise_delay={zero_us * 1u} fall_delay=1n
+.model end_delay d_buffer rise_delay={(zero_us + step_us) * 1u} fall_delay=1n
+.model step_source dac_bridge out_low=0 out_high={step_mv * 1m} t_rise=50n t_fall=50n
+.model end_source dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+astep_delay done_d step_d step_delay
+aend_delay done_d end_d end_delay
+astep [step_d] [vstep] step_source
+aend [end_d] [run_end] end_source
+
 * the output latch has no reset, so it starts low instead of metastable
 .ic v(xdut.xbody.xcomp.q)=0
 
@@ -46,11 +57,11 @@ climit limit 0 5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save outp outn vstep clk rst_n ready done reset trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
+save outp outn vstep run_end clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
 + xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e xdut.xbody.xcore.xfold.vcgy
 + xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
-let t_stop = step_at + 12u
-tran 20n $&t_stop 0 1u
+stop when v(run_end) > 0.5
+tran 20n $&t_limit 0 1u
 
 let idd = -i(vavdd)
 let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
@@ -61,7 +72,7 @@ let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
 let vce_ref_q1 = xdut.xbody.xref.vb
 let vce_ref_q2 = xdut.xbody.xref.c2 - xdut.xbody.xref.e2
 let vbc_ref_q2 = xdut.xbody.xref.vb - xdut.xbody.xref.c2
-wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset trim0 trim1 trim2 trim3 trim4 trim5 idd
+wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 idd
 + vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica vce_ref_q1 vce_ref_q2 vbc_ref_q2
 .endc
 .end

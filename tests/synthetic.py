@@ -10,10 +10,20 @@ def square(time, period, start=0.0):
     return LOGIC_V if ((time - start) % period) < period / 2 else 0.0
 
 
-def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, gain_per_s=18.7e6, step_v=1e-3,
-              code=37, vce=(0.81, 0.77), vbc=(-0.08, -0.12), rail_after_done=False,
-              dt=50e-9):
-    """A calibration run: reset releases, done, then zero and step windows."""
+def search(pretrim_v, unit_v):
+    """Trial codes and the held code of the search on an offset, rounding unit on."""
+    codes, code = [], 0
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        codes.append(trial)
+        if pretrim_v - unit_v * (2 * trial - 65) > 0:
+            code = trial
+    return codes, code
+
+
+def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, unit_v=125e-6, gain_per_s=18.7e6, step_v=1e-3,
+              vce=(0.81, 0.77), vbc=(-0.08, -0.12), rail_after_done=False, dt=50e-9):
+    """A calibration run: the search on pretrim_v, done, then zero and step windows."""
     t_rst = 20e-6
     t_ready = 15e-6
     first_release = t_rst + 18 * CLOCK_S
@@ -21,9 +31,11 @@ def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, gain_per_s=18.7e6, step_v=1e-3,
     t_done = releases[-1] + 17 * CLOCK_S
     t_step = t_done + 16e-6
     t_end = t_step + 12e-6
+    trials, held = search(pretrim_v, unit_v)
+    trial_starts = [first_release - 4e-6] + [r - 4e-6 for r in releases[1:]]
 
     columns = {name: [] for name in (
-        "time", "outp", "outn", "vstep", "clk", "rst_n", "ready", "done", "reset", "idd",
+        "time", "outp", "outn", "vstep", "clk", "rst_n", "ready", "done", "reset", "round", "idd",
         "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "vce_ring_a", "vce_ring_b",
         "vbc_ring_a", "vbc_ring_b")}
     count = int(round(t_end / dt))
@@ -34,17 +46,25 @@ def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, gain_per_s=18.7e6, step_v=1e-3,
         columns["rst_n"].append(LOGIC_V if t >= t_rst else 0.0)
         columns["ready"].append(LOGIC_V if t >= t_ready else 0.0)
         columns["done"].append(LOGIC_V if t >= t_done else 0.0)
+        columns["round"].append(LOGIC_V if t < t_done else 0.0)
         in_reset = t < first_release or any(r - 4e-6 <= t < r for r in releases[1:])
         columns["reset"].append(LOGIC_V if in_reset else 0.0)
         step = step_v if t >= t_step else 0.0
         columns["vstep"].append(step)
 
-        if t < first_release:
+        trial = max([k for k, start in enumerate(trial_starts) if t >= start], default=None)
+        if t >= t_done:
+            code = held
+        elif trial is None:
+            code = 32
+        else:
+            code = trials[trial]
+
+        if in_reset:
             vdiff = 0.0
-        elif t < first_release + 3e-6:
-            vdiff = gain_per_s * pretrim_v * (t - first_release)
         elif t < t_done:
-            vdiff = 0.05
+            seen = pretrim_v - unit_v * (2 * code - 65)
+            vdiff = max(-1.5, min(1.5, gain_per_s * seen * (t - releases[trial])))
         elif t < t_step:
             vdiff = 0.02 + gain_per_s * offset_v * (t - t_done)
         else:

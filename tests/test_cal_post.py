@@ -30,6 +30,19 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(result["residual_uv"], -210, delta=2)
         self.assertAlmostEqual(result["pretrim_signed_uv"], -1100, delta=11)
 
+    def test_rounding_unit_is_taken_out_of_the_pretrim(self):
+        # the first trial sees the offset plus one unit, because round puts it into fn
+        for unit in (125e-6, 170e-6):
+            with self.subTest(unit=unit):
+                result = figures(pretrim_v=-0.6e-3, unit_v=unit)
+                self.assertAlmostEqual(result["half_step_uv"], unit * 1e6, delta=unit * 1e4)
+                self.assertAlmostEqual(result["pretrim_signed_uv"], -600, delta=6)
+
+    def test_twice_the_pretrim_reads_twice(self):
+        small = figures(pretrim_v=0.8e-3)["pretrim_uv"]
+        large = figures(pretrim_v=1.6e-3)["pretrim_uv"]
+        self.assertAlmostEqual(large / small, 2.0, delta=0.02)
+
     def test_twice_the_offset_reads_twice(self):
         small = figures(offset_v=100e-6)["offset_uv"]
         large = figures(offset_v=200e-6)["offset_uv"]
@@ -41,7 +54,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(slow, fast, delta=1)
 
     def test_counts_code_and_resets(self):
-        result = figures(code=37)
+        result = figures(pretrim_v=10.3 * 125e-6, unit_v=125e-6)
         self.assertEqual(result["code"], 37)
         self.assertEqual(result["cycles"], 18 + 5 * 19 + 17 + 1)
         self.assertAlmostEqual(result["cm_reset_min_v"], 1.2, delta=1e-6)
@@ -69,6 +82,16 @@ class Refusals(unittest.TestCase):
     def test_dead_amplifier_gives_no_figure(self):
         with self.assertRaises(TraceError):
             figures(gain_per_s=0.0)
+
+    def test_trials_against_the_dac_give_no_figure(self):
+        with self.assertRaises(TraceError):
+            figures(unit_v=-125e-6)
+
+    def test_missing_round(self):
+        columns = synthetic.cal_trace()
+        del columns["round"]
+        with self.assertRaises(TraceError):
+            cal.figures(Trace(columns))
 
     def test_missing_column(self):
         columns = synthetic.cal_trace()

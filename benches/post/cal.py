@@ -2,9 +2,12 @@
 
 The offset is taken by ratio: the output slope at zero input (s0) against the
 slope with a known bridge step (s1), so that gm and the load cancel:
-offset = step * s0 / (s1 - s0). The same gm/C then scales the slope of the
-first decision, whose trial code 32 with the rounding unit on gives the DAC no
-differential current, into the offset before trim.
+offset = step * s0 / (s1 - s0). The same gm/C scales the slope of each trial
+of the search into the input it saw. Trial k sees the offset less the DAC's
+differential current, offset - unit * (2 code - 64 - round) in units, so a
+straight-line fit over the six trials gives the unit (half a code step at the
+input) and the offset before trim is the first trial's reading with its known
+rounding unit taken out.
 
 Junctions are judged from the first decision on, once the wait after ready
 has let the bias settle, and over the whole run for the ramp figure.
@@ -22,6 +25,8 @@ MIN_WINDOW_S = 4e-6
 PRETRIM_START_S = 0.5e-6
 PRETRIM_STOP_S = 2.5e-6
 RESETS = 6
+BITS = 6
+MIDSCALE_UNITS = 64
 
 
 def differential(trace):
@@ -52,6 +57,36 @@ def window_slope(trace, start, stop):
     return slope(samples)
 
 
+def logic_high(trace):
+    return 0.5 * max(trace["clk"])
+
+
+def read_code(trace, when):
+    return sum((trace.at(f"trim{bit}", when) > logic_high(trace)) << bit for bit in range(BITS))
+
+
+def search_offset(trace, releases, gain_per_volt):
+    """Offset before trim and the DAC unit at the input, from the trials' slopes."""
+    levels, seen = [], []
+    for release in releases:
+        start, stop = release + PRETRIM_START_S, release + PRETRIM_STOP_S
+        middle = 0.5 * (start + stop)
+        rounding = trace.at("round", middle) > logic_high(trace)
+        levels.append(2 * read_code(trace, middle) - MIDSCALE_UNITS - rounding)
+        seen.append(window_slope(trace, start, stop) / gain_per_volt)
+    count = len(levels)
+    mean_level = sum(levels) / count
+    mean_seen = sum(seen) / count
+    spread = sum((level - mean_level) ** 2 for level in levels)
+    if spread == 0:
+        raise TraceError("the trials all carry the same DAC level")
+    unit = -sum((level - mean_level) * (value - mean_seen)
+                for level, value in zip(levels, seen)) / spread
+    if unit <= 0:
+        raise TraceError("the trials do not follow the DAC")
+    return seen[0] + unit * levels[0], unit
+
+
 def figures(trace):
     trace.columns["vdiff"] = differential(trace)
 
@@ -80,20 +115,20 @@ def figures(trace):
     if len(releases) != RESETS:
         raise TraceError(f"{len(releases)} output resets before done, {RESETS} expected")
     first = releases[0]
-    pretrim = window_slope(trace, first + PRETRIM_START_S, first + PRETRIM_STOP_S) / gain_per_volt
+    pretrim, unit = search_offset(trace, releases, gain_per_volt)
     common = [0.5 * (trace.at("outp", t - 20e-9) + trace.at("outn", t - 20e-9)) for t in releases]
 
     clock = logic_edges(trace, "clk", rising=True, start=t_reset_release)
     cycles = sum(1 for t in clock if t <= t_done)
 
-    high = 0.5 * max(trace["clk"])
-    code = sum((trace.at(f"trim{bit}", t_end) > high) << bit for bit in range(6))
+    code = read_code(trace, t_end)
 
     return {
         "offset_uv": abs(residual) * 1e6,
         "residual_uv": residual * 1e6,
         "pretrim_uv": abs(pretrim) * 1e6,
         "pretrim_signed_uv": pretrim * 1e6,
+        "half_step_uv": unit * 1e6,
         "cycles": cycles,
         "code": code,
         "idd_ua": mean(trace.window("idd", *zero_window)) * 1e6,
