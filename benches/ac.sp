@@ -18,6 +18,8 @@ vac vstep vhold dc 0 ac 1
 .control
 set num_threads=1
 op
+set width=1000
+show n : vds > vds_table.txt
 let cm_offset_mv = ((v(outp) + v(outn)) / 2 - v(vref)) * 1000
 let cm_error_mv = abs(cm_offset_mv)
 echo "cm_offset_mv = $&cm_offset_mv"
