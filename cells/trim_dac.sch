@@ -814,3 +814,42 @@ C {lab_pin.sym} 4580 400 0 0 {name=l264 sig_type=std_logic lab=round_n}
 C {lab_pin.sym} 4620 430 0 1 {name=l265 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 4620 400 0 1 {name=l266 sig_type=std_logic lab=avss}
 T {dummy: gives fp the load of the fn switch} 4160 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -400 0 0 {name=M66
+l=50u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5020 -430 0 1 {name=l267 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4980 -400 0 0 {name=l268 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 5020 -370 0 1 {name=l269 sig_type=std_logic lab=tail_fixed}
+C {lab_pin.sym} 5020 -400 0 1 {name=l270 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -100 0 0 {name=M67
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 -130 0 1 {name=l271 sig_type=std_logic lab=tail_fixed}
+C {lab_pin.sym} 4880 -100 0 0 {name=l272 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4920 -70 0 1 {name=l273 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 4920 -100 0 1 {name=l274 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -100 0 0 {name=M68
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5120 -130 0 1 {name=l275 sig_type=std_logic lab=tail_fixed}
+C {lab_pin.sym} 5080 -100 0 0 {name=l276 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 5120 -70 0 1 {name=l277 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 5120 -100 0 1 {name=l278 sig_type=std_logic lab=avdd}
+T {fixed unit into fn: code 32 balanced with round off} 4860 -480 0 0 0.2 0.2 {}
+T {fn switch held on, fp dummy held off,} 4860 -20 0 0 0.2 0.2 {}
+T {so both nodes see the loads of a coded unit} 4860 0 0 0 0.2 0.2 {}

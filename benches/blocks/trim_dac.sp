@@ -74,7 +74,8 @@ while n < 128
   let n = n + 1
 end
 
-let iu = mean(ifp[64,127] + ifn[64,127]) / 64
+* with round off the 63 coded units and the fixed unit reach fp and fn
+let iu = mean(ifp[0,63] + ifn[0,63]) / 64
 let diff = (ifp - ifn) / iu
 let step = diff[1,63] - diff[0,62]
 let average = (diff[63] - diff[0]) / 63

@@ -105,11 +105,11 @@ Python scripts use the standard library alone.
 
 A code bit steers its current into fp when set, which lowers outp against
 outn, so an output still above after integration means the trial code falls
-short and the bit is kept. The rounding unit adds one unit current into fn
-during the search, half a step, so that the search ends on the nearest code.
-With the unit on, code 32 gives the DAC no differential current. With the
-supply up at reset the search takes 132 cycles from rst_n, two of them for
-the ready synchroniser.
+short and the bit is kept. A fixed unit into fn balances code 32 with the
+rounding unit off, so the held levels include zero. The rounding unit adds
+one more unit into fn during the search, half a step, so that the search ends
+on the nearest code. With the supply up at reset the search takes 132 cycles
+from rst_n, two of them for the ready synchroniser.
 
 ## Blocks
 
@@ -119,7 +119,7 @@ the ready synchroniser.
 | folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks under cmc |
 | cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs summing into the cmc diode |
 | ptat_reference | `cells/ptat_reference.py` writes the schematic | 1:8 delta-Vbe core with NMOS collector cascodes, start-up injector, three PTAT current sinks, ready detector |
-| trim_dac | `cells/trim_dac.sch` | 64 PMOS units of 12.5 nA at 27 C, binary-weighted and steered by PMOS pairs, and the rounding unit |
+| trim_dac | `cells/trim_dac.sch` | 65 PMOS units of 12.5 nA at 27 C: 63 binary-weighted and steered by PMOS pairs, the rounding unit, and a fixed unit into fn |
 | comparator | `cells/comparator.py` writes the schematic | StrongARM latch with PMOS inputs, sense inverters and a NAND latch |
 | cal_switches | `cells/cal_switches.sch` | input short (both bases on inn) and output reset |
 | level_up, level_down | `cells/level_up.sch`, `cells/level_down.sch` | dvdd to avdd and back, thick-oxide MOS |
@@ -137,6 +137,7 @@ Icarus through ngspice's d_cosim.
 | `benches/cmloop.sp` | CMFB loop phase margin, by injection at cmc |
 | `benches/startup.sp` | reference current and settling after 1 and 100 us ramps, injector share, npn13G2 Vce and Vbc |
 | `benches/noise.sp` | input noise at 10 kHz and its six largest contributors |
+| `benches/dac.sp` | trim_dac alone: the unit current, the differential current at code 32 with round off, and the rounding step, in units |
 | `benches/cal.sp` | the whole circuit through calibration: offset after and before trim, cycles, code, idle current, output common mode at the end of each reset, npn13G2 junctions |
 | `benches/drift.sp` | trim by operating points at 27 C, then the offset shift at -40 C and 125 C |
 | `benches/overdrive.sp` | npn13G2 junctions with the input swept over plus and minus 0.5 V |
