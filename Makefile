@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/ota_core.spice
 CORE_PARTS := input_ring folded_cascode cmfb
 SYMBOLS := build/xschem/symbols
 
-.PHONY: all netlists rtl test calibrate signoff clean
+.PHONY: all netlists rtl test calibrate signoff crossings clean
 
 all: netlists rtl
 
@@ -34,6 +34,18 @@ calibrate: all
 
 signoff: all
 	signoff run -j $(JOBS) signoff/swale_quad.toml
+
+# each block's short benches at the crossings of the specification's ranges,
+# outside CI; a missed row or a failed run is recorded, not stopped on
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,slow_cold_high,fast_hot_low,fast_mos_slow_passives,slow_mos_fast_passives
+CROSSING_BENCHES := ac cmloop noise startup ready dac level overdrive comparator cal
+crossings: all
+	@mkdir -p build/crossings
+	-signoff sim -j $(JOBS) benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	-signoff sim -j $(JOBS) benches/crossings.toml level --corner sf_cold,sf_hot,fs_cold,fs_hot \
+	  --at vdd=3.0,3.6 --at vddd=1.08,1.32 --out build/crossings/level 2>&1 | tee build/crossings/level.log
+	cat build/crossings/blocks/spec/table.md build/crossings/level/spec/table.md > build/crossings/table.md
 
 # xschem exits 0 on a missing symbol, so the subckt line is checked as well
 build/xschem/%.spice: cells/%.sch
