@@ -7,7 +7,7 @@ E {}
 T {bias} -420 -760 0 0 0.3 0.3 {}
 T {folding sources and pmos cascodes} 380 -760 0 0 0.3 0.3 {}
 T {collector cascodes} 380 -240 0 0 0.3 0.3 {}
-T {output sinks under cmfb control} 380 180 0 0 0.3 0.3 {}
+T {output sinks: a fixed part on nb and a share under cmfb control} 380 180 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -700 0 0 {name=p1 lab=cp}
 C {iopin.sym} -900 -670 0 0 {name=p2 lab=cn}
 C {iopin.sym} -900 -640 0 0 {name=p3 lab=e}
@@ -123,17 +123,28 @@ C {lab_pin.sym} 820 230 0 1 {name=l73 lab=outp}
 C {lab_pin.sym} 780 260 0 0 {name=l74 lab=vnc}
 C {lab_pin.sym} 820 290 0 1 {name=l75 lab=sinkp}
 C {lab_pin.sym} 820 260 0 1 {name=l76 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MNS1 l=16u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MNS1 l=16u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=l77 lab=sinkn}
-C {lab_pin.sym} 380 420 0 0 {name=l78 lab=cmc}
+C {lab_pin.sym} 380 420 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 420 450 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 420 420 0 1 {name=l80 lab=avss}
-T {256 um2 a sink for matching; Vov near 0.2 V} 460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 420 0 0 {name=MNS2 l=16u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed part on nb, 2.2 times MNB: 512 um2 at its lower Vov matches as 256 um2 did on cmc} 460 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 420 0 0 {name=MNS2 l=16u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 390 0 1 {name=l81 lab=sinkp}
-C {lab_pin.sym} 780 420 0 0 {name=l82 lab=cmc}
+C {lab_pin.sym} 780 420 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 820 450 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 820 420 0 1 {name=l84 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 580 0 0 {name=MNS3 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 550 0 1 {name=l97 lab=sinkn}
+C {lab_pin.sym} 380 580 0 0 {name=l98 lab=cmc}
+C {lab_pin.sym} 420 610 0 1 {name=l99 lab=avss}
+C {lab_pin.sym} 420 580 0 1 {name=l100 lab=avss}
+T {cmc share, about a fifth of the sink: 13 fF of gate and 2 uS, so the cmfb loop crosses near 190 kHz} 460 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 580 0 0 {name=MNS4 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 550 0 1 {name=l101 lab=sinkp}
+C {lab_pin.sym} 780 580 0 0 {name=l102 lab=cmc}
+C {lab_pin.sym} 820 610 0 1 {name=l103 lab=avss}
+C {lab_pin.sym} 820 580 0 1 {name=l104 lab=avss}
 C {sg13g2_pr/cap_cpara.sym} 1100 -640 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1100 -670 0 1 {name=l85 lab=fp}
 C {lab_pin.sym} 1100 -610 0 1 {name=l86 lab=avss}

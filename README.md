@@ -116,8 +116,8 @@ the ready synchroniser.
 | Cell | Source | Content |
 |---|---|---|
 | input_ring | `cells/input_ring.py` writes the schematic | eight npn13G2 units in the ring plan, 17 dummies of the 5 x 5 grid |
-| folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks under cmc |
-| cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs summing into the cmc diode |
+| folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks with a fixed part on nb and a share under cmc |
+| cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs into an NMOS mirror, whose difference current integrates on cmc with a series RC zero |
 | ptat_reference | `cells/ptat_reference.py` writes the schematic | 1:8 delta-Vbe core with NMOS collector cascodes, start-up injector, three PTAT current sinks, ready detector |
 | trim_dac | `cells/trim_dac.sch` | 64 PMOS units of 12.5 nA at 27 C, binary-weighted and steered by PMOS pairs, and the rounding unit |
 | comparator | `cells/comparator.py` writes the schematic | StrongARM latch with PMOS inputs, sense inverters and a NAND latch |
