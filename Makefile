@@ -59,10 +59,11 @@ build/xschem/%.spice: cells/%.sch
 $(SYMBOLS)/%.sym: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cp $< $(@D)/$*.sch
+	rm -f $@
 	cd $(@D) && $(XSCHEM) --tcl '$(XSCHEM_TCL)' --command 'xschem make_symbol; xschem exit closewindow' $*.sch
 	@test -s $@
 
-build/xschem/ota_core.spice: cells/ota_core.sch $(CORE_PARTS:%=$(SYMBOLS)/%.sym)
+build/xschem/ota_core.spice: cells/ota_core.sch $(CORE_PARTS:%=cells/%.sch) $(CORE_PARTS:%=$(SYMBOLS)/%.sym)
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(abspath $(SYMBOLS))' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt ota_core ' $@ || { echo "no subckt ota_core in $@"; rm -f $@; exit 1; }
