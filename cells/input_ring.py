@@ -18,8 +18,8 @@ UNITS = [
     ("NW", -1, 1, "B", 90),
 ]
 
-SIDE_NETS = {"A": ("cp", "inp"), "B": ("cn", "inn")}
-PORTS = [("ipin", "inp"), ("ipin", "inn"), ("iopin", "cp"), ("iopin", "cn"),
+SIDE_NETS = {"A": ("cp", "bp"), "B": ("cn", "bn")}
+PORTS = [("ipin", "bp"), ("ipin", "bn"), ("iopin", "cp"), ("iopin", "cn"),
          ("iopin", "e"), ("iopin", "avss")]
 PITCH = 260
 

@@ -7,57 +7,57 @@ E {}
 T {written by cells/input_ring.py from its ring plan} -700 -820 0 0 0.25 0.25 {}
 T {side A: N NE S SW, side B: E SE W NW; units turn 0 90 0 90 going round} -700 -790 0 0 0.25 0.25 {}
 T {one instance a unit, because the kit draws area mismatch per instance} -700 -760 0 0 0.25 0.25 {}
-C {ipin.sym} -900 -600 0 0 {name=p1 lab=inp}
-C {ipin.sym} -900 -560 0 0 {name=p2 lab=inn}
+C {ipin.sym} -900 -600 0 0 {name=p1 lab=bp}
+C {ipin.sym} -900 -560 0 0 {name=p2 lab=bn}
 C {iopin.sym} -900 -520 0 0 {name=p3 lab=cp}
 C {iopin.sym} -900 -480 0 0 {name=p4 lab=cn}
 C {iopin.sym} -900 -440 0 0 {name=p5 lab=e}
 C {iopin.sym} -900 -400 0 0 {name=p6 lab=avss}
 C {sg13g2_pr/npn13G2.sym} 0 -260 0 0 {name=QN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -290 0 1 {name=lN_20_-30 lab=cp}
-C {lab_pin.sym} -20 -260 0 0 {name=lN_-20_0 lab=inp}
+C {lab_pin.sym} -20 -260 0 0 {name=lN_-20_0 lab=bp}
 C {lab_pin.sym} 20 -230 0 1 {name=lN_20_30 lab=e}
 C {lab_pin.sym} 20 -260 0 1 {name=lN_20_0 lab=avss}
 T {N side A 0 deg} -60 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 -260 0 0 {name=QNE model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 -290 0 1 {name=lNE_20_-30 lab=cp}
-C {lab_pin.sym} 240 -260 0 0 {name=lNE_-20_0 lab=inp}
+C {lab_pin.sym} 240 -260 0 0 {name=lNE_-20_0 lab=bp}
 C {lab_pin.sym} 280 -230 0 1 {name=lNE_20_30 lab=e}
 C {lab_pin.sym} 280 -260 0 1 {name=lNE_20_0 lab=avss}
 T {NE side A 90 deg} 200 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=QE model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 -30 0 1 {name=lE_20_-30 lab=cn}
-C {lab_pin.sym} 240 0 0 0 {name=lE_-20_0 lab=inn}
+C {lab_pin.sym} 240 0 0 0 {name=lE_-20_0 lab=bn}
 C {lab_pin.sym} 280 30 0 1 {name=lE_20_30 lab=e}
 C {lab_pin.sym} 280 0 0 1 {name=lE_20_0 lab=avss}
 T {E side B 0 deg} 200 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 260 0 0 {name=QSE model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 230 0 1 {name=lSE_20_-30 lab=cn}
-C {lab_pin.sym} 240 260 0 0 {name=lSE_-20_0 lab=inn}
+C {lab_pin.sym} 240 260 0 0 {name=lSE_-20_0 lab=bn}
 C {lab_pin.sym} 280 290 0 1 {name=lSE_20_30 lab=e}
 C {lab_pin.sym} 280 260 0 1 {name=lSE_20_0 lab=avss}
 T {SE side B 90 deg} 200 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 230 0 1 {name=lS_20_-30 lab=cp}
-C {lab_pin.sym} -20 260 0 0 {name=lS_-20_0 lab=inp}
+C {lab_pin.sym} -20 260 0 0 {name=lS_-20_0 lab=bp}
 C {lab_pin.sym} 20 290 0 1 {name=lS_20_30 lab=e}
 C {lab_pin.sym} 20 260 0 1 {name=lS_20_0 lab=avss}
 T {S side A 0 deg} -60 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -260 260 0 0 {name=QSW model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -240 230 0 1 {name=lSW_20_-30 lab=cp}
-C {lab_pin.sym} -280 260 0 0 {name=lSW_-20_0 lab=inp}
+C {lab_pin.sym} -280 260 0 0 {name=lSW_-20_0 lab=bp}
 C {lab_pin.sym} -240 290 0 1 {name=lSW_20_30 lab=e}
 C {lab_pin.sym} -240 260 0 1 {name=lSW_20_0 lab=avss}
 T {SW side A 90 deg} -320 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -260 0 0 0 {name=QW model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -240 -30 0 1 {name=lW_20_-30 lab=cn}
-C {lab_pin.sym} -280 0 0 0 {name=lW_-20_0 lab=inn}
+C {lab_pin.sym} -280 0 0 0 {name=lW_-20_0 lab=bn}
 C {lab_pin.sym} -240 30 0 1 {name=lW_20_30 lab=e}
 C {lab_pin.sym} -240 0 0 1 {name=lW_20_0 lab=avss}
 T {W side B 0 deg} -320 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -260 -260 0 0 {name=QNW model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -240 -290 0 1 {name=lNW_20_-30 lab=cn}
-C {lab_pin.sym} -280 -260 0 0 {name=lNW_-20_0 lab=inn}
+C {lab_pin.sym} -280 -260 0 0 {name=lNW_-20_0 lab=bn}
 C {lab_pin.sym} -240 -230 0 1 {name=lNW_20_30 lab=e}
 C {lab_pin.sym} -240 -260 0 1 {name=lNW_20_0 lab=avss}
 T {NW side B 90 deg} -320 -215 0 0 0.2 0.2 {}
