@@ -8,6 +8,8 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 JOBS ?= $(shell nproc)
 
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
 CELLS := input_ring folded_cascode cmfb ptat_reference trim_dac comparator cal_switches level_up level_down
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/ota_core.spice
 CORE_PARTS := input_ring folded_cascode cmfb
@@ -68,6 +70,16 @@ build/xschem/ota_core.spice: cells/ota_core.sch $(CORE_PARTS:%=cells/%.sch) $(CO
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); append XSCHEM_LIBRARY_PATH :$(abspath $(SYMBOLS))' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt ota_core ' $@ || { echo "no subckt ota_core in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING\|symbol.*not found\|\bnet[0-9]' $@ || { rm -f $@; exit 1; }
+
+# a layout script runs in a folder of its own, because magic reads any .mag
+# left in its working folder ahead of the script's cells
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D) build/layout/$*
+	rm -f build/layout/$*/*.mag $@
+	cd build/layout/$* && ROOT=$(CURDIR) GDS_OUT=$(abspath $@) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
 
 clean:
 	rm -rf build
