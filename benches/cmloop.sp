@@ -22,7 +22,7 @@ vlow low 0 0
 * output and the sink gates for a series injection
 xswitches inp inn bp bn outp outn low low avdd 0 cal_switches
 xring bp bn cp cn e 0 input_ring
-xfold cp cn e fp fn outp outn cmc_drive ibias_fc avdd 0 folded_cascode
+xfold cp cn e fp fn outp outn cmc_drive ibias_fc avdd 0 bp bn folded_cascode
 xcmfb outp outn vref cmc_sense ibias_cm avdd 0 cmfb
 xdac fp fn low low low low low high high ibias_dac avdd 0 trim_dac
 xref avdd 0 vref ibias_fc ibias_cm ibias_dac ready_hv ptat_reference

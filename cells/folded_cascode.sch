@@ -19,6 +19,8 @@ C {ipin.sym} -900 -490 0 0 {name=p8 lab=cmc}
 C {iopin.sym} -900 -460 0 0 {name=p9 lab=ibias}
 C {iopin.sym} -900 -430 0 0 {name=p10 lab=avdd}
 C {iopin.sym} -900 -400 0 0 {name=p11 lab=avss}
+C {iopin.sym} -900 -370 0 0 {name=p12 lab=bp}
+C {iopin.sym} -900 -340 0 0 {name=p13 lab=bn}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -640 0 0 {name=MPB l=8u w=6.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -670 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -420 -640 0 0 {name=l2 lab=ibias}
@@ -155,3 +157,72 @@ C {sg13g2_pr/cap_cpara.sym} 1100 260 0 0 {name=CW6 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1100 230 0 1 {name=l95 lab=cmc}
 C {lab_pin.sym} 1100 290 0 1 {name=l96 lab=avss}
 T {estimated wire: cmc from the cmfb} 1060 320 0 0 0.2 0.2 {}
+T {start-up hold} 1700 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -640 0 0 {name=MPHU l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -670 0 1 {name=l97 lab=avdd}
+C {lab_pin.sym} 1680 -640 0 0 {name=l98 lab=avss}
+C {lab_pin.sym} 1720 -610 0 1 {name=l99 lab=sense}
+C {lab_pin.sym} 1720 -640 0 1 {name=l100 lab=avdd}
+T {weak default pull-up, 0.3 to 0.5 ua} 1760 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -640 0 0 {name=CHS model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -670 0 1 {name=l101 lab=avdd}
+C {lab_pin.sym} 2200 -610 0 1 {name=l102 lab=sense}
+T {holds sense at avdd through a 1 us ramp against the channel charge of mphu} 2240 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -480 0 0 {name=MNHN l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -510 0 1 {name=l103 lab=sense}
+C {lab_pin.sym} 1680 -480 0 0 {name=l104 lab=bn}
+C {lab_pin.sym} 1720 -450 0 1 {name=l105 lab=sense_mid}
+C {lab_pin.sym} 1720 -480 0 1 {name=l106 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -360 0 0 {name=MNHP l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -390 0 1 {name=l107 lab=sense_mid}
+C {lab_pin.sym} 1680 -360 0 0 {name=l108 lab=bp}
+C {lab_pin.sym} 1720 -330 0 1 {name=l109 lab=sense_low}
+C {lab_pin.sym} 1720 -360 0 1 {name=l110 lab=avss}
+T {narrow and long: hold needs about 0.9 v on the bases at tt, so it returns as the supply falls} 1760 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -240 0 0 {name=MNHB l=4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -270 0 1 {name=l111 lab=sense_low}
+C {lab_pin.sym} 1680 -240 0 0 {name=l112 lab=nb}
+C {lab_pin.sym} 1720 -210 0 1 {name=l113 lab=avss}
+C {lab_pin.sym} 1720 -240 0 1 {name=l114 lab=avss}
+T {three times mnb: it outweighs mphu from about a sixth of the bias, and at 1.5 times the operating point failed at slow_cold} 1760 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -480 0 0 {name=MPR l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -510 0 1 {name=l115 lab=avdd}
+C {lab_pin.sym} 2180 -480 0 0 {name=l116 lab=sense}
+C {lab_pin.sym} 2220 -450 0 1 {name=l117 lab=release}
+C {lab_pin.sym} 2220 -480 0 1 {name=l118 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -360 0 0 {name=MNR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -390 0 1 {name=l119 lab=release}
+C {lab_pin.sym} 2180 -360 0 0 {name=l120 lab=sense}
+C {lab_pin.sym} 2220 -330 0 1 {name=l121 lab=avss}
+C {lab_pin.sym} 2220 -360 0 1 {name=l122 lab=avss}
+T {low threshold, because sense lags avdd on fast ramps} 2260 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -480 0 0 {name=MPHD l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -510 0 1 {name=l123 lab=avdd}
+C {lab_pin.sym} 2680 -480 0 0 {name=l124 lab=release}
+C {lab_pin.sym} 2720 -450 0 1 {name=l125 lab=hold}
+C {lab_pin.sym} 2720 -480 0 1 {name=l126 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -360 0 0 {name=MNHD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -390 0 1 {name=l127 lab=hold}
+C {lab_pin.sym} 2680 -360 0 0 {name=l128 lab=release}
+C {lab_pin.sym} 2720 -330 0 1 {name=l129 lab=hold_tail}
+C {lab_pin.sym} 2720 -360 0 1 {name=l130 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -240 0 0 {name=MNHT l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -270 0 1 {name=l131 lab=hold_tail}
+C {lab_pin.sym} 2680 -240 0 0 {name=l132 lab=nb}
+C {lab_pin.sym} 2720 -210 0 1 {name=l133 lab=avss}
+C {lab_pin.sym} 2720 -240 0 1 {name=l134 lab=avss}
+T {starved by nb: hold falls over about 0.5 us and the cascodes take the collectors gently} 2760 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 -360 0 0 {name=CHD model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -390 0 1 {name=l135 lab=hold}
+C {lab_pin.sym} 3200 -330 0 1 {name=l136 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -40 0 0 {name=MNK1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -70 0 1 {name=l137 lab=cp}
+C {lab_pin.sym} 2180 -40 0 0 {name=l138 lab=hold}
+C {lab_pin.sym} 2220 -10 0 1 {name=l139 lab=bp}
+C {lab_pin.sym} 2220 -40 0 1 {name=l140 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -40 0 0 {name=MNK2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -70 0 1 {name=l141 lab=cn}
+C {lab_pin.sym} 2680 -40 0 0 {name=l142 lab=hold}
+C {lab_pin.sym} 2720 -10 0 1 {name=l143 lab=bn}
+C {lab_pin.sym} 2720 -40 0 1 {name=l144 lab=avss}
+T {collector to base while hold is high: vbc 0 v, vce one vbe} 2260 0 0 0 0.2 0.2 {}

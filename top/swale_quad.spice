@@ -29,7 +29,7 @@ xup_strobe strobe_buf strobe_hv dvdd avdd avss level_up
 * amplifier
 xswitches inp inn bp bn outp outn short_hv reset_hv avdd avss cal_switches
 xring bp bn cp cn e avss input_ring
-xfold cp cn e fp fn outp outn cmc ibias_fc avdd avss folded_cascode
+xfold cp cn e fp fn outp outn cmc ibias_fc avdd avss bp bn folded_cascode
 xcmfb outp outn vref cmc ibias_cm avdd avss cmfb
 xdac fp fn code0 code1 code2 code3 code4 code5 round_hv ibias_dac avdd avss trim_dac
 xref avdd avss vref ibias_fc ibias_cm ibias_dac ready_hv ptat_reference

@@ -46,15 +46,15 @@ where the row has them. No layout is drawn yet.
 | Calibration length | at most 200 cycles | 132 cycles | every run | cal, schematic |
 | Offset before calibration, 20 seeds (stretch) | printed | 3.99 mV largest | tt, seed 1 | cal, schematic |
 | Input noise at 10 kHz | at most 50 nV/rtHz | 22.5 nV/rtHz | fast_hot | noise, schematic |
-| Supply current, idle after calibration | at most 33 uA | 24.4 uA | tt | cal, schematic |
+| Supply current, idle after calibration | at most 33 uA | 24.9 uA | tt | cal, schematic |
 | Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 190 uV | tt, seed 5 | drift, schematic |
 | Stress offset of the drawn ring | at most 5 uV | not built | | |
 | Model against transistors on UGBW | at most 10 % | not built | | |
 | Logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built | | |
 | npn13G2 Vce in operation (cal and startup) | at most 1.2 V | 0.88 V | slow_cold | cal, startup, schematic |
-| npn13G2 Vce through a 100 us ramp (cal) and 1 and 100 us ramps (startup) | at most 1.5 V | 0.88 V | slow_cold | cal, startup, schematic |
+| npn13G2 Vce through a 100 us ramp (cal) and ramps of 1 us to 1 ms (startup) | at most 1.5 V | 0.89 V | slow_cold, 10 us ramp | cal, startup, schematic |
 | npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.088 V | fast_hot | cal, schematic |
-| npn13G2 base-collector forward bias through the ramp | at most 0.3 V | 0.77 V, open | slow_cold, 1 us ramp | startup, schematic |
+| npn13G2 base-collector forward bias through the ramp (1, 10, 100 and 1000 us, and 3.0 V at fast_hot) | at most 0.3 V | 0.139 V | fast_hot, 1 ms ramp | startup, schematic |
 | npn13G2 Vce at plus and minus 0.5 V input | at most 1.5 V | 1.09 V | tt | overdrive, schematic |
 | Output common mode at the end of each reset | 1.1 to 1.3 V | 1.172 to 1.181 V | fast_hot, slow_cold | cal, schematic |
 | Trim code, nominal tt | 8 to 55 | 31 | tt | cal, schematic |
@@ -63,6 +63,8 @@ where the row has them. No layout is drawn yet.
 
 The figures are from the `signoff run -j 2 signoff/swale_quad.toml` of
 `.ci/run` in a fresh clone, which took 30 minutes on this machine. The
+start-up rows and the supply current were rerun with `signoff
+sim` after the start-up hold was added. The
 residual after trim lies within half a step of zero (plus or minus 125 uV at
 27 C), so a circuit with no offset at all ends half a step away, as the
 nominal runs show.
@@ -116,7 +118,7 @@ the ready synchroniser.
 | Cell | Source | Content |
 |---|---|---|
 | input_ring | `cells/input_ring.py` writes the schematic | eight npn13G2 units in the ring plan, 17 dummies of the 5 x 5 grid |
-| folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks under cmc |
+| folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks under cmc, and a start-up hold that ties each side's collectors to its bases until the tail bias is up and the bases are above about 0.9 V |
 | cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs summing into the cmc diode |
 | ptat_reference | `cells/ptat_reference.py` writes the schematic | 1:8 delta-Vbe core with NMOS collector cascodes, start-up injector, three PTAT current sinks, ready detector |
 | trim_dac | `cells/trim_dac.sch` | 64 PMOS units of 12.5 nA at 27 C, binary-weighted and steered by PMOS pairs, and the rounding unit |
@@ -135,7 +137,7 @@ Icarus through ngspice's d_cosim.
 |---|---|
 | `benches/ac.sp` | differential gain, unity-gain bandwidth and phase margin, in unity feedback |
 | `benches/cmloop.sp` | CMFB loop phase margin, by injection at cmc |
-| `benches/startup.sp` | reference current and settling after 1 and 100 us ramps, injector share, npn13G2 Vce and Vbc |
+| `benches/startup.sp` | reference current and settling after ramps of 1 us to 1 ms, injector share, npn13G2 Vce and Vbc |
 | `benches/noise.sp` | input noise at 10 kHz and its six largest contributors |
 | `benches/cal.sp` | the whole circuit through calibration: offset after and before trim, cycles, code, idle current, output common mode at the end of each reset, npn13G2 junctions |
 | `benches/drift.sp` | trim by operating points at 27 C, then the offset shift at -40 C and 125 C |
