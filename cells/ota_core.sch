@@ -26,17 +26,19 @@ C {lab_pin.sym} 150 -10 0 1 {name=l4 lab=cn}
 C {lab_pin.sym} 150 10 0 1 {name=l5 lab=e}
 C {lab_pin.sym} 150 30 0 1 {name=l6 lab=avss}
 C {folded_cascode.sym} 600 0 0 0 {name=xfold}
-C {lab_pin.sym} 750 -90 0 1 {name=l7 lab=cp}
-C {lab_pin.sym} 750 -70 0 1 {name=l8 lab=cn}
-C {lab_pin.sym} 750 -50 0 1 {name=l9 lab=e}
-C {lab_pin.sym} 750 -30 0 1 {name=l10 lab=fp}
-C {lab_pin.sym} 750 -10 0 1 {name=l11 lab=fn}
-C {lab_pin.sym} 750 10 0 1 {name=l12 lab=outp}
-C {lab_pin.sym} 750 30 0 1 {name=l13 lab=outn}
-C {lab_pin.sym} 450 -90 0 0 {name=l14 lab=cmc}
-C {lab_pin.sym} 750 50 0 1 {name=l15 lab=ibias_fc}
-C {lab_pin.sym} 750 70 0 1 {name=l16 lab=avdd}
-C {lab_pin.sym} 750 90 0 1 {name=l17 lab=avss}
+C {lab_pin.sym} 750 -110 0 1 {name=l25 lab=cp}
+C {lab_pin.sym} 750 -90 0 1 {name=l26 lab=cn}
+C {lab_pin.sym} 750 -70 0 1 {name=l27 lab=e}
+C {lab_pin.sym} 750 -50 0 1 {name=l28 lab=fp}
+C {lab_pin.sym} 750 -30 0 1 {name=l29 lab=fn}
+C {lab_pin.sym} 750 -10 0 1 {name=l30 lab=outp}
+C {lab_pin.sym} 750 10 0 1 {name=l31 lab=outn}
+C {lab_pin.sym} 450 -110 0 0 {name=l32 lab=cmc}
+C {lab_pin.sym} 750 30 0 1 {name=l33 lab=ibias_fc}
+C {lab_pin.sym} 750 50 0 1 {name=l34 lab=avdd}
+C {lab_pin.sym} 750 70 0 1 {name=l35 lab=avss}
+C {lab_pin.sym} 750 90 0 1 {name=l36 lab=bp}
+C {lab_pin.sym} 750 110 0 1 {name=l37 lab=bn}
 C {cmfb.sym} 1200 0 0 0 {name=xcmfb}
 C {lab_pin.sym} 1050 -30 0 0 {name=l18 lab=sense_p}
 C {lab_pin.sym} 1050 -10 0 0 {name=l19 lab=sense_n}
