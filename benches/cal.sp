@@ -7,6 +7,7 @@ swale_quad calibration at power-up
 * of reset and supply
 .param zero_us=10 step_us=12
 .csparam t_limit={(max(rst_us, ramp_us + 15) + 400 + zero_us + step_us) * 1u}
+.csparam ramped={ramp_us > 0 ? 1 : 0}
 * xtrtol restores the truncation tolerance that XSPICE otherwise cuts to 1;
 * gear, because trap stopped with a timestep too small at start-up
 .options method=gear reltol=1e-4 xtrtol=7
@@ -60,6 +61,11 @@ set wr_singlescale
 save outp outn vstep run_end clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
 + xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e xdut.xbody.xcore.xfold.vcgy
 + xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
+* a ramp stopped with a timestep too small at the reference's start-up edge
+* under the XSPICE tolerance that the runs from the operating point use
+if ramped > 0
+  option xtrtol=1
+end
 stop when v(run_end) > 0.5
 tran 20n $&t_limit 0 1u
 
