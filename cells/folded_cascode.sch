@@ -83,13 +83,13 @@ C {lab_pin.sym} -420 720 0 0 {name=l42 lab=vnc}
 C {lab_pin.sym} -380 750 0 1 {name=l43 lab=avss}
 C {lab_pin.sym} -380 720 0 1 {name=l44 lab=avss}
 T {weak diode: sink drains near 0.35 V} -340 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -640 0 0 {name=MP1 l=8u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -640 0 0 {name=MP1 l=8u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -670 0 1 {name=l45 lab=avdd}
 C {lab_pin.sym} 380 -640 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 420 -610 0 1 {name=l47 lab=fp}
 C {lab_pin.sym} 420 -640 0 1 {name=l48 lab=avdd}
-T {5u, 256 um2: mos share of offset below 0.3 mV} 460 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -640 0 0 {name=MP2 l=8u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6.25u, 320 um2: covers the whole tail at full input with 10 % to spare, mos share of offset below 0.3 mV} 460 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -640 0 0 {name=MP2 l=8u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -670 0 1 {name=l49 lab=avdd}
 C {lab_pin.sym} 780 -640 0 0 {name=l50 lab=ibias}
 C {lab_pin.sym} 820 -610 0 1 {name=l51 lab=fn}
@@ -125,24 +125,24 @@ C {lab_pin.sym} 820 230 0 1 {name=l73 lab=outp}
 C {lab_pin.sym} 780 260 0 0 {name=l74 lab=vnc}
 C {lab_pin.sym} 820 290 0 1 {name=l75 lab=sinkp}
 C {lab_pin.sym} 820 260 0 1 {name=l76 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MNS1 l=16u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MNS1 l=16u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 390 0 1 {name=l77 lab=sinkn}
 C {lab_pin.sym} 380 420 0 0 {name=l78 lab=nb}
 C {lab_pin.sym} 420 450 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 420 420 0 1 {name=l80 lab=avss}
-T {fixed part on nb, 2.2 times MNB: 512 um2 at its lower Vov matches as 256 um2 did on cmc} 460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 420 0 0 {name=MNS2 l=16u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed part on nb, about 3.4u: 768 um2 at its lower Vov} 460 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 420 0 0 {name=MNS2 l=16u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 390 0 1 {name=l81 lab=sinkp}
 C {lab_pin.sym} 780 420 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 820 450 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 820 420 0 1 {name=l84 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 580 0 0 {name=MNS3 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 580 0 0 {name=MNS3 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 550 0 1 {name=l97 lab=sinkn}
 C {lab_pin.sym} 380 580 0 0 {name=l98 lab=cmc}
 C {lab_pin.sym} 420 610 0 1 {name=l99 lab=avss}
 C {lab_pin.sym} 420 580 0 1 {name=l100 lab=avss}
-T {cmc share, about a fifth of the sink: 13 fF of gate and 2 uS, so the cmfb loop crosses near 190 kHz} 460 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 580 0 0 {name=MNS4 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cmc share, about a sixth of the sink: 26 fF of gate, so the cmfb loop crosses near 290 kHz} 460 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 580 0 0 {name=MNS4 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 550 0 1 {name=l101 lab=sinkp}
 C {lab_pin.sym} 780 580 0 0 {name=l102 lab=cmc}
 C {lab_pin.sym} 820 610 0 1 {name=l103 lab=avss}
@@ -182,14 +182,14 @@ T {holds sense at avdd through a 1 us ramp against the channel charge of mphu} 2
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -480 0 0 {name=MNHN l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -510 0 1 {name=l103 lab=sense}
 C {lab_pin.sym} 1680 -480 0 0 {name=l104 lab=bn}
-C {lab_pin.sym} 1720 -450 0 1 {name=l105 lab=sense_mid}
+C {lab_pin.sym} 1720 -450 0 1 {name=l105 lab=sense_low}
 C {lab_pin.sym} 1720 -480 0 1 {name=l106 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -360 0 0 {name=MNHP l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -390 0 1 {name=l107 lab=sense_mid}
+C {lab_pin.sym} 1720 -390 0 1 {name=l107 lab=sense}
 C {lab_pin.sym} 1680 -360 0 0 {name=l108 lab=bp}
 C {lab_pin.sym} 1720 -330 0 1 {name=l109 lab=sense_low}
 C {lab_pin.sym} 1720 -360 0 1 {name=l110 lab=avss}
-T {narrow and long: hold needs about 0.9 v on the bases at tt, so it returns as the supply falls} 1760 -320 0 0 0.2 0.2 {}
+T {narrow and long, in parallel: hold needs either base near 0.9 v, and a stack of the two failed at 0.5 V input in the cold} 1760 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -240 0 0 {name=MNHB l=4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -270 0 1 {name=l111 lab=sense_low}
 C {lab_pin.sym} 1680 -240 0 0 {name=l112 lab=nb}
