@@ -72,7 +72,8 @@ build/xschem/ota_core.spice: cells/ota_core.sch $(CORE_PARTS:%=cells/%.sch) $(CO
 	@! grep -n 'IS MISSING\|symbol.*not found\|\bnet[0-9]' $@ || { rm -f $@; exit 1; }
 
 # a layout script runs in a folder of its own, because magic reads any .mag
-# left in its working folder ahead of the script's cells
+# left in its working folder ahead of the script's cells; magic's poly
+# resistors then get the implant layers that it leaves out
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D) build/layout/$*
 	rm -f build/layout/$*/*.mag $@
@@ -80,6 +81,7 @@ build/gds/%.gds: layout/%.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
+	python3 layout/resistor_layers.py $@
 
 clean:
 	rm -rf build
