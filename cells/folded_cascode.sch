@@ -147,27 +147,6 @@ C {lab_pin.sym} 820 550 0 1 {name=l101 lab=sinkp}
 C {lab_pin.sym} 780 580 0 0 {name=l102 lab=cmc}
 C {lab_pin.sym} 820 610 0 1 {name=l103 lab=avss}
 C {lab_pin.sym} 820 580 0 1 {name=l104 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -640 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1100 -670 0 1 {name=l85 lab=fp}
-C {lab_pin.sym} 1100 -610 0 1 {name=l86 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1250 -640 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1250 -670 0 1 {name=l87 lab=fn}
-C {lab_pin.sym} 1250 -610 0 1 {name=l88 lab=avss}
-T {estimated wire: folding nodes to the trim dac} 1060 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -160 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -190 0 1 {name=l89 lab=cp}
-C {lab_pin.sym} 1100 -130 0 1 {name=l90 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1250 -160 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1250 -190 0 1 {name=l91 lab=cn}
-C {lab_pin.sym} 1250 -130 0 1 {name=l92 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1400 -160 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -190 0 1 {name=l93 lab=e}
-C {lab_pin.sym} 1400 -130 0 1 {name=l94 lab=avss}
-T {estimated wire: ring collectors and emitters} 1060 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 260 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 230 0 1 {name=l95 lab=cmc}
-C {lab_pin.sym} 1100 290 0 1 {name=l96 lab=avss}
-T {estimated wire: cmc from the cmfb} 1060 320 0 0 0.2 0.2 {}
 T {start-up hold} 1700 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -640 0 0 {name=MPHU l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -670 0 1 {name=l97 lab=avdd}
