@@ -15,9 +15,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/ota_core.spice
 CORE_PARTS := input_ring folded_cascode cmfb
 SYMBOLS := build/xschem/symbols
 
-.PHONY: all netlists rtl test calibrate signoff crossings clean
+.PHONY: all netlists rtl layout test calibrate signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -82,6 +82,10 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*/magic.log; exit 1; }
 	python3 layout/resistor_layers.py $@
+
+build/gds/ota_core.gds: $(CORE_PARTS:%=build/gds/%.gds)
+
+layout: build/gds/ota_core.gds
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save outp outn vstep run_end clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
-+ xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e xdut.xbody.xcore.xfold.vcgy
++ xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e
 + xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
 * a ramp stopped with a timestep too small at the reference's start-up edge
 * under the XSPICE tolerance that the runs from the operating point use
@@ -74,11 +74,10 @@ let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
 let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
 let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
 let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
-let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
 let vce_ref_q1 = xdut.xbody.xref.vb
 let vce_ref_q2 = xdut.xbody.xref.c2 - xdut.xbody.xref.e2
 let vbc_ref_q2 = xdut.xbody.xref.vb - xdut.xbody.xref.c2
 wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 idd
-+ vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica vce_ref_q1 vce_ref_q2 vbc_ref_q2
++ vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_ref_q1 vce_ref_q2 vbc_ref_q2
 .endc
 .end

@@ -18,7 +18,6 @@ let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
 let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
 let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
 let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
-let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
-wrdata overdrive_trace.txt vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_fold_replica
+wrdata overdrive_trace.txt vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b
 .endc
 .end

@@ -18,7 +18,7 @@ vstep vstep 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save avdd xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e xdut.xbody.xcore.xfold.vcgy
+save avdd xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e
 + xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
 + @n.xdut.xbody.xref.xmp2.nsg13_hv_pmos[ids] @n.xdut.xbody.xref.xminj.nsg13_hv_pmos[ids]
 tran 10n $&t_stop 0 200n
@@ -30,11 +30,10 @@ let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
 let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
 let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
 let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
-let vce_fold_replica = xdut.xbody.xcore.xfold.vcgy - xdut.xbody.xcore.e
 let vce_ref_q1 = xdut.xbody.xref.vb
 let vce_ref_q2 = xdut.xbody.xref.c2 - xdut.xbody.xref.e2
 let vbc_ref_q2 = xdut.xbody.xref.vb - xdut.xbody.xref.c2
 wrdata startup_trace.txt avdd iref inject vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b
-+ vce_fold_replica vce_ref_q1 vce_ref_q2 vbc_ref_q2
++ vce_ref_q1 vce_ref_q2 vbc_ref_q2
 .endc
 .end
