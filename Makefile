@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/ota_core.spice
 CORE_PARTS := input_ring folded_cascode cmfb
 SYMBOLS := build/xschem/symbols
 
-.PHONY: all netlists rtl layout test calibrate signoff crossings clean
+.PHONY: all netlists rtl layout rules plots test calibrate signoff crossings clean
 
 all: netlists rtl layout
 
@@ -86,6 +86,14 @@ build/gds/%.gds: layout/%.tcl
 build/gds/ota_core.gds: $(CORE_PARTS:%=build/gds/%.gds)
 
 layout: build/gds/ota_core.gds
+
+# two of the kit's rules measured on the drawn core, printed and not judged
+rules: layout
+	python3 layout/kit_rules.py build/gds/ota_core.gds
+
+# the committed picture of the drawn core
+plots: layout
+	python3 layout/plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
 
 clean:
 	rm -rf build

@@ -104,11 +104,19 @@ def wide_line_space(layout, cell, layer, width_um, run_um):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return None
-    pairs = metal.separation_check(wide, round(SEARCH_UM / dbu), False, db.Metrics.Euclidian,
-                                   None, round(run_um / dbu) + 1, None)
-    if pairs.is_empty():
-        return None
-    return min(pair.distance() for pair in pairs.each()) * dbu
+    # each line against the others, since its own wide part coincides with it
+    narrowest = None
+    for line in metal.merged().each():
+        own = db.Region(line)
+        part = wide & own
+        if part.is_empty():
+            continue
+        pairs = (metal - own).separation_check(part, round(SEARCH_UM / dbu),
+                                               min_projection=round(run_um / dbu) + 1)
+        for pair in pairs.each():
+            if narrowest is None or pair.distance() < narrowest:
+                narrowest = pair.distance()
+    return None if narrowest is None else narrowest * dbu
 
 
 def figures(path, cell_name=None):
