@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before circuit work, and a second set of cases was
-worked out on it by reading the plan and the specification. Each finding is
-set below against the circuit that is now built, with the run that covers it
-where one exists. Severity follows the review: serious findings would have
+worked out on it by reading the plan and the specification. The first whole
+circuit was then reviewed by reading its netlists, benches and logic and by
+rerunning its CI and a few calibration transients. Each finding is set below
+against the circuit that is now built, with the run that covers it where one
+exists. Severity follows the review: serious findings would have
 missed a row of the specification, moderate ones would have weakened a margin
 or a check.
 
@@ -117,10 +119,9 @@ Second review of the plan
      - A layout pole on cmc costs the CMFB loop 11 degrees while every row
        still reads the schematic core.
      - Serious
-     - When the core is drawn, its configuration must hold gain, both phase
-       margins and noise at every corner, and the calibration transients
-       must run on its extracted netlist.
-     - not built yet (pending, ota_core)
+     - Every row of swale_quad, gain, both phase margins, noise and the
+       calibration transients among them, runs with ota_core extracted.
+     - the swale_quad configuration, whose ota_core has its layout
    * - 2
      - A wrong code leaving -3 mV reads -3000 uV and passes a maximum of 400.
      - Serious
@@ -158,3 +159,100 @@ Second review of the plan
        run the cal bench reads the largest npn13G2 Vce at 0.71 to 0.88 V over
        the corners, and the overdrive bench at most 1.09 V, at tt.
      - row overdrive_vce at every corner
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With round off, code 32 leaves one unit unbalanced, so a circuit with
+       no offset holds half a step (126 uV at tt).
+     - Serious
+     - trim_dac has a fixed unit into fn, so code c gives 2c - 64 units with
+       round off and 2c - 65 with round on.
+     - rows function_typical, dac_balance and dac_round
+   * - C2
+     - The logic stays unknown when rst_n rises before the first clock edge.
+     - Serious
+     - Not repaired yet: the reset synchroniser comes with the logic's bench
+       and reset test.
+     - not built yet (pending)
+   * - C3
+     - The ring's base-collector junctions forward-bias by 0.31 to 0.77 V on
+       every supply ramp, and a 10 us ramp stopped the cal transient.
+     - Serious
+     - folded_cascode ties each side's collectors to its bases until its
+       tail bias is up and either base is above about 0.9 V. The cal bench
+       runs ramps under the tight XSPICE truncation tolerance.
+     - startup rows at 1, 10, 100 and 1000 us at every corner and at
+       fast_hot with 3.0 V; row ramp_calibration_fast_ramp
+   * - C4
+     - The CMFB sums its pairs into a diode on cmc, and the output common
+       mode sits 19 to 28 mV below vref.
+     - Serious
+     - cmfb has an NMOS mirror that integrates the pairs' difference on cmc
+       through a series RC zero, and the sinks are split into a fixed part
+       on nb and a share on cmc.
+     - rows cm_phase_margin and cm_error at every corner
+   * - C5
+     - The cmloop bench opens the loop at cmc, inside the drawn core.
+     - Serious
+     - ota_core brings the CMFB's sense pins out and the top level joins
+       them to the outputs. The bench opens the loop there on the top level
+       as it is. The old break read about 15 degrees too much margin.
+     - row cm_phase_margin; design note on the break at cmc
+   * - C6
+     - CI runs two signoff jobs on an eight-core machine.
+     - Moderate
+     - .ci/run and make use one job per core.
+     - CI wall and CPU time in the README
+   * - C7
+     - ready's threshold has no margin check against the 3.0 V corner.
+     - Moderate
+     - A block bench of the reference reads the supply at which ready rises
+       and falls on 2 ms ramps.
+     - row ready_rise at every corner (2.95 V at most), ready_fall printed;
+       make crossings
+   * - C8
+     - The largest hv Vds and the MOS share of the offset are not printed,
+       and a cal run takes 41 s of CPU against 30 s.
+     - Moderate
+     - The ac bench prints the largest thick-oxide Vds. A bench with every
+       npn13G2 at its nominal area prints the MOS share. The run time is not
+       repaired.
+     - rows hv_vds (fast_hot) and mos_share (20 seeds at tt); cal run time
+       pending
+   * - C9
+     - No row sees the fixed unit or the rounding source.
+     - Serious
+     - A block bench of trim_dac reads both in units.
+     - rows dac_balance and dac_round at every corner
+   * - C10
+     - The static benches and the pre-trim figure assume that code 32 with
+       round on is balanced.
+     - Moderate
+     - ac, cmloop, noise and overdrive run at code 32 with round off. The
+       cal measurement fits the DAC unit over the six trials and takes the
+       first trial's rounding unit out of the pre-trim offset.
+     - tests of the cal measurement with a known half step in the trace
+   * - C11
+     - The bridge step comes at a fixed time after rst_n, and two more cycles
+       of reset synchroniser would leave a 0.8 us zero window.
+     - Moderate
+     - The step follows done by 10 us through a bench delay, and the run
+       stops 12 us later.
+     - the cal measurement, which refuses a window under 4 us
+   * - C12
+     - 60 calibration transients of 41 s take 21 minutes on two cores.
+     - Moderate
+     - None to the sampling, since the locked rows run 20 seeds at every
+       corner. CI uses every core.
+     - CI wall and CPU time in the README

@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+from traces import report
+
 # the kit's thin-oxide standard cells sit between dvdd and avss; ngspice cuts
 # device names to 20 characters, which keeps this prefix
 THIN_OXIDE_PREFIX = "n.xdut.xbody.xbuf_"
@@ -65,8 +67,7 @@ def main(argv=None):
     except TableError as error:
         print(f"vds: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    report(result)
     return 0
 
 

@@ -74,15 +74,20 @@ Rows not met or not built are listed in `signoff/pending`, which CI prints.
 ## Using it
 
 The project needs the `signoff` command, the project's sign-off tool, besides
-ngspice, xschem, Icarus Verilog, GNU make, Python 3 and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
-Python scripts use the standard library alone.
+ngspice, xschem, Magic, Icarus Verilog, GNU make, Python 3 with KLayout's
+Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
+last line is SIGNOFF PASS is signed off. The simulation post scripts use
+Python's standard library alone; the layout scripts use KLayout's module.
 
 | Command | Does |
 |---|---|
-| `make calibrate` | netlists the cells, builds the logic and runs one calibration at tt; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`) |
+| `make calibrate` | builds everything and runs one calibration at tt; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`) |
+| `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/ota_core.gds` |
 | `make test` | builds everything and runs the tests of the project's own measurements |
-| `bash .ci/run` | the CI job: builds from source, runs `make test`, prints the open items and runs `signoff run` on each configuration in `signoff/` |
+| `make rules` | prints two of the kit's rules measured on the drawn core (LU.b distance, space beside wide lines); the kit's DRC run by signoff is the gate |
+| `make plots` | redraws `doc/plots/ota_core_layout.png` from the core's GDS |
+| `make crossings` | runs the short benches at the crossing corners of `benches/crossings.toml`, outside CI; the results are in `doc/crossings.md` |
+| `bash .ci/run` | the CI job: builds from source, runs `make test` and `make rules`, prints the open items and runs `signoff run` on each configuration in `signoff/` |
 
 ## Pins
 
@@ -120,6 +125,7 @@ from rst_n, two of them for the ready synchroniser.
 | input_ring | `cells/input_ring.py` writes the schematic | eight npn13G2 units in the ring plan, 17 dummies of the 5 x 5 grid |
 | folded_cascode | `cells/folded_cascode.sch` | tail, NMOS collector cascodes biased one Vbe replica above e, PMOS folding sources and cascodes, cascoded NMOS sinks with a fixed part on nb and a share under cmc, and a start-up hold that ties each side's collectors to its bases until the tail bias is up and the bases are above about 0.9 V |
 | cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs into an NMOS mirror, whose difference current integrates on cmc with a series RC zero |
+| ota_core | `cells/ota_core.sch` | input_ring, folded_cascode and cmfb, with the CMFB's sense inputs as pins of their own; drawn in `layout/` |
 | ptat_reference | `cells/ptat_reference.py` writes the schematic | 1:8 delta-Vbe core with NMOS collector cascodes, start-up injector, three PTAT current sinks, ready detector |
 | trim_dac | `cells/trim_dac.sch` | 65 PMOS units of 12.5 nA at 27 C: 63 binary-weighted and steered by PMOS pairs, the rounding unit, and a fixed unit into fn |
 | comparator | `cells/comparator.py` writes the schematic | StrongARM latch with PMOS inputs, sense inverters and a NAND latch |
@@ -128,32 +134,61 @@ from rst_n, two of them for the ready synchroniser.
 
 The top level, `top/swale_quad.spice`, places the cells, the kit's standard
 cell buffers between the logic and level_up, and estimated wire loads between
-blocks. The logic is `rtl/swale_cal.sv`; every top-level transient runs it in
-Icarus through ngspice's d_cosim.
+blocks. It closes the common-mode loop by joining the core's sense pins to
+the outputs in `swale_quad`, around `swale_quad_open`, so that a bench can open
+the loop there. The logic is `rtl/swale_cal.sv`; every top-level transient
+runs it in Icarus through ngspice's d_cosim.
+
+## Layout
+
+The OTA core, `ota_core` (`cells/ota_core.sch`), holds input_ring,
+folded_cascode and cmfb and is drawn in Magic from the kit's npn13G2 cell and
+the kit's device generators. Each block has a short script in `layout/`, and
+`layout/ota_core.tcl` places the three and wires them on Metal3 and Metal4.
+Every row of `signoff/swale_quad.toml` simulates the core extracted, and
+`signoff/ota_core.toml` adds its DRC, LVS and a bench of the core alone.
+
+| Block | Size | Matching |
+|---|---|---|
+| input_ring | 54.4 x 62.4 um | 5 x 5 grid on a 10 um pitch, sides A A B B A A B B from north, units turned 0 and 90 degrees in turn, 17 dummies, bases and collectors on buses that are turned copies of one another |
+| folded_cascode | 116.0 x 80.6 um | folding sources and sinks in common-centroid arrays mirrored about the axis between the two signal halves, cascode pairs stacked across it, dummies at the row ends |
+| cmfb | 111.0 x 53.4 um | the four input devices in a common-centroid quad of split halves with dummies, tails and mirror with dummies, resistors as equal strips between dummy strips, the MIM over the resistor field |
+| ota_core | 250 x 170 um | the ring left of the folded cascode with its cn and the fold's cn on one row, the cmfb above the fold with the cmc pads aligned |
+
+![ota_core layout](doc/plots/ota_core_layout.png)
 
 ## Benches
 
 | Bench | Prints |
 |---|---|
-| `benches/ac.sp` | differential gain, unity-gain bandwidth and phase margin, in unity feedback |
-| `benches/cmloop.sp` | CMFB loop phase margin, by injection at cmc |
+| `benches/ac.sp` | differential gain, unity-gain bandwidth and phase margin in unity feedback, output common-mode error, largest thick-oxide Vds |
+| `benches/cmloop.sp` | common-mode loop crossover and phase margin, with a series injection at the core's sense pins |
 | `benches/startup.sp` | reference current and settling after ramps of 1 us to 1 ms, injector share, npn13G2 Vce and Vbc |
+| `benches/ready.sp` | the supply at which ready rises and falls on 2 ms ramps, reference and level_down alone |
 | `benches/noise.sp` | input noise at 10 kHz and its six largest contributors |
 | `benches/dac.sp` | trim_dac alone: the unit current, the differential current at code 32 with round off, and the rounding step, in units |
-| `benches/cal.sp` | the whole circuit through calibration: offset after and before trim, cycles, code, idle current, output common mode at the end of each reset, npn13G2 junctions |
+| `benches/level.sp` | level_up and level_down delays and level_up's swing |
+| `benches/cal.sp` | the whole circuit through calibration: offset after and before trim, the DAC unit at the input, cycles, code, idle current, output common mode at the end of each reset, npn13G2 junctions |
+| `benches/mos_share.sp` | the offset before trim with every npn13G2 at its nominal area |
 | `benches/drift.sp` | trim by operating points at 27 C, then the offset shift at -40 C and 125 C |
 | `benches/overdrive.sp` | npn13G2 junctions with the input swept over plus and minus 0.5 V |
+| `benches/core.sp` | ota_core alone in unity feedback with 5 pF on each output |
 
 The offset after trim is measured by ratio: the output slope at zero input
 against the slope with a 1 mV bridge step, so that gm and the load cancel and
-a dead or railed amplifier gives no figure. The offset before trim comes from
-the first decision's slope, where the DAC gives no differential current,
-scaled by the same gm/C. The noise figure is from .noise and does not include
-the bridge's own resistance. `benches/post` holds the scripts that turn the
-benches' traces into figures, and `tests` their tests. Block benches of the
-reference, DAC and comparator are in `benches/blocks`.
+a dead or railed amplifier gives no figure. The step follows done by 10 us
+and the run ends 12 us later. Each trial of the search is read the same way,
+a straight-line fit over the six trials against their DAC levels gives the
+unit at the input, and the offset before trim is the first trial's reading
+with its rounding unit taken out. The noise figure is from .noise and does
+not include the bridge's own resistance; ngspice has no periodic noise
+analysis, so the noise of the clocked circuit is an estimate from .noise.
+`benches/post` holds the scripts that turn the benches' traces into figures,
+and `tests` their tests. Block benches of the reference, DAC and comparator
+are in `benches/blocks`.
 
 ## Design notes
 
-`doc/design_review.rst` holds the review of the plan, and `doc/notes` a short
-note on each design failure met so far, with its cause and fix.
+`doc/design_review.rst` holds the reviews of the plan and of the first
+circuit, `doc/crossings.md` the crossing runs, and `doc/notes` a short note on
+each design failure met so far, with its cause and fix.
