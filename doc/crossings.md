@@ -1,6 +1,6 @@
 # Crossings
 
-The three corners of sign-off (tt, slow_cold, fast_hot) fix process, supply and temperature together. The specification's ranges also allow the crossings below, at which each block's short benches were run once, outside CI, by `make crossings`. The corners are defined in `benches/crossings.toml`, which includes the project's configuration, so every row of `signoff/swale_quad.toml` is judged at each crossing, and the comparator's block bench is added with two rows of its own. The core (ota_core) was simulated extracted and every other block on its schematic.
+The three corners of sign-off (tt, slow_cold, fast_hot) fix process, supply and temperature together. The specification's ranges also allow the crossings below, at which each block's short benches were run once, outside CI, by `make crossings`. The corners are defined in `benches/crossings.toml`, which includes the project's configuration, so every row of `signoff/swale_quad.toml` is judged at each crossing, and the comparator's block bench is added with two rows of its own. The core (ota_core) was simulated extracted and every other block on its schematic. The rows that sample mismatch (offset_trimmed, calibration_cycles, offset_pretrim, mos_share, offset_drift) were left out, and the calibration rows ran with no mismatch.
 
 | Crossing | MOS | res, cap, hbt | avdd | Temperature | dvdd |
 |---|---|---|---|---|---|
