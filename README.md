@@ -28,46 +28,59 @@ until reset. The main figure is the input offset after calibration.
 
 ## Results
 
-Every figure below is simulated on the schematic netlists, with estimated
-wire loads, and is the worst over the corners tt (3.3 V, 27 C), slow_cold (ss,
-3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C), and over 20 mismatch seeds
-where the row has them. No layout is drawn yet.
+Every figure below comes from one run of `.ci/run` in a fresh clone with an
+empty HOME (`signoff run -j 8` on both configurations, commit fcefdfa). The
+swale_quad rows simulate the whole circuit with ota_core extracted from its
+layout (capacitance only) and the other blocks on their schematics; the
+ota_core rows simulate the extracted core alone. Each figure is the worst over
+the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
+3.6 V, 125 C), and over 20 mismatch seeds where the row has them.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
-| Differential DC gain | at least 70 dB | 102.0 dB | fast_hot | ac, schematic |
-| Unity-gain bandwidth | at least 1 MHz | 2.80 MHz (2.80 to 3.38) | slow_cold | ac, schematic |
-| Phase margin, differential loop | at least 55 deg | 85.5 deg | slow_cold | ac, schematic |
-| Phase margin, CMFB loop | at least 50 deg | 85.1 deg | fast_hot | cmloop, schematic |
-| Reference current after the ramp (ramps of 1 and 100 us) | at least 0.3 uA | 1.76 uA | slow_cold | startup, schematic |
-| Reference settling after avdd passes 90 % | at most 20 us | 0.58 us | slow_cold, 1 us ramp | startup, schematic |
-| Offset after calibration, typical, no mismatch | at most 400 uV | 126 uV | tt | cal, schematic |
-| Offset after calibration, 20 seeds at every corner | at most 400 uV | 157 uV | fast_hot, seed 17 | cal, schematic |
-| Calibration length | at most 200 cycles | 132 cycles | every run | cal, schematic |
-| Offset before calibration, 20 seeds (stretch) | printed | 3.99 mV largest | tt, seed 1 | cal, schematic |
-| Input noise at 10 kHz | at most 50 nV/rtHz | 22.5 nV/rtHz | fast_hot | noise, schematic |
-| Supply current, idle after calibration | at most 33 uA | 24.9 uA | tt | cal, schematic |
-| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 190 uV | tt, seed 5 | drift, schematic |
+| Differential DC gain | at least 70 dB | 92.2 dB (92.2 to 93.5) | fast_hot | ac, extracted core |
+| Unity-gain bandwidth | at least 1 MHz | 2.74 MHz (2.74 to 3.31) | slow_cold | ac, extracted core |
+| Phase margin, differential loop | at least 55 deg | 85.4 deg | fast_hot | ac, extracted core |
+| Phase margin, CMFB loop | at least 50 deg | 62.0 deg (crossover 261 kHz) | slow_cold | cmloop, extracted core |
+| Output common mode against vref | at most 10 mV | 0.34 mV | fast_hot | ac, extracted core |
+| Input noise at 10 kHz | at most 50 nV/rtHz | 25.3 nV/rtHz | fast_hot | noise, extracted core |
+| Offset after calibration, typical, no mismatch | at most 400 uV | 1.75 uV | tt | cal, extracted core |
+| Offset after calibration, 20 seeds at every corner | at most 400 uV | 167.5 uV | fast_hot, seed 20 | cal, extracted core |
+| Calibration length | at most 200 cycles | 132 cycles | every run | cal, extracted core |
+| Offset before calibration, 20 seeds (stretch) | printed | 4.69 mV largest | tt | cal, extracted core |
+| Supply current, idle after calibration | at most 33 uA | 25.6 uA | tt | cal, extracted core |
+| Offset after calibration, avdd ramping over 100 us, rst_n at 5 us | at most 400 uV | 1.75 uV | tt | cal, extracted core |
+| Offset after calibration, avdd ramping over 10 us, rst_n at 5 us | at most 400 uV | 3.17 uV | fast_hot | cal, extracted core |
+| Output common mode at the end of each reset | 1.1 to 1.3 V | 1.194 to 1.201 V | fast_hot, slow_cold | cal, extracted core |
+| Trim code, nominal tt | 8 to 55 | 32 | tt | cal, extracted core |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 38 uV | tt, seed 5 | drift, extracted core |
+| MOS share of the offset before trim, sigma of 20 seeds (stretch) | at most 300 uV | 258 uV | tt | mos_share, extracted core |
+| Reference current after ramps of 1 us to 1 ms | at least 0.3 uA | 1.76 uA | slow_cold | startup, extracted core |
+| Reference settling after avdd passes 90 % | at most 20 us | 1.00 us | slow_cold, 10 us ramp | startup, extracted core |
+| Start-up injector current after settling | at most 1 % of the reference | 0.00015 % | fast_hot, 1 us ramp | startup, extracted core |
+| npn13G2 Vce in operation (cal and startup) | at most 1.2 V | 0.87 V | slow_cold | cal, startup, extracted core |
+| npn13G2 Vce through the ramps (cal 100 us, startup 1 us to 1 ms) | at most 1.5 V | 0.88 V | slow_cold, 10 us ramp | cal, startup, extracted core |
+| npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.00005 V | slow_cold | cal, startup, extracted core |
+| npn13G2 base-collector forward bias through the ramps (and fast_hot at 3.0 V) | at most 0.3 V | 0.139 V | fast_hot, 1 ms ramp | startup, extracted core |
+| npn13G2 Vce and Vbc at plus and minus 0.5 V input | 1.5 V, 0.3 V | 1.09 V, -0.020 V | tt, slow_cold | overdrive, extracted core |
+| Supply at which ready rises, 2 ms ramp | at most 2.95 V | 2.81 V (falls at 2.68 to 2.71 V) | fast_hot | ready, schematic |
+| trim_dac at code 32 with round off, and the rounding step | 0.1 unit, 0.9 to 1.1 units | 0.0012 unit, 0.9998 to 1.0001 | slow_cold | dac, schematic |
+| level_up and level_down delay at avdd 3.0 and 3.6 V | at most 100 ns | 6.2 ns, 1.0 ns | slow_cold | level, schematic |
+| Largest thick-oxide MOS Vds at the operating point (printed) | the kit rates 3.3 V supplies, BVdss at least 5.3 V | 3.6 V | fast_hot | ac, extracted core |
+| Unity-gain bandwidth of the core alone | at least 1 MHz | 3.01 MHz | fast_hot | core, extracted core |
+| Ring junctions at plus and minus 0.5 V, core alone, with slow MOS and fast passives | 0.3 V, 1.5 V | -0.017 V, 1.09 V | slow_mos_fast_passives, slow_cold | core_overdrive, extracted core |
+| DRC, LVS of ota_core | zero errors, match | zero errors, match | | signoff, kit's KLayout deck, Magic and netgen |
 | Stress offset of the drawn ring | at most 5 uV | not built | | |
 | Model against transistors on UGBW | at most 10 % | not built | | |
 | Logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built | | |
-| npn13G2 Vce in operation (cal and startup) | at most 1.2 V | 0.88 V | slow_cold | cal, startup, schematic |
-| npn13G2 Vce through a 100 us ramp (cal) and ramps of 1 us to 1 ms (startup) | at most 1.5 V | 0.89 V | slow_cold, 10 us ramp | cal, startup, schematic |
-| npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.088 V | fast_hot | cal, schematic |
-| npn13G2 base-collector forward bias through the ramp (1, 10, 100 and 1000 us, and 3.0 V at fast_hot) | at most 0.3 V | 0.139 V | fast_hot, 1 ms ramp | startup, schematic |
-| npn13G2 Vce at plus and minus 0.5 V input | at most 1.5 V | 1.09 V | tt | overdrive, schematic |
-| Output common mode at the end of each reset | 1.1 to 1.3 V | 1.172 to 1.181 V | fast_hot, slow_cold | cal, schematic |
-| Trim code, nominal tt | 8 to 55 | 31 | tt | cal, schematic |
-| Start-up injector current after settling | at most 1 % of the reference | 0.00015 % | fast_hot, 1 us ramp | startup, schematic |
-| Offset after calibration with avdd ramping over 100 us and rst_n at 5 us | at most 400 uV | 126 uV | tt | cal, schematic |
 
-The figures are from the `signoff run -j 2 signoff/swale_quad.toml` of
-`.ci/run` in a fresh clone, which took 30 minutes on this machine. The
-start-up rows and the supply current were rerun with `signoff
-sim` after the start-up hold was added. The
-residual after trim lies within half a step of zero (plus or minus 125 uV at
-27 C), so a circuit with no offset at all ends half a step away, as the
-nominal runs show.
+That CI run took 16 min 18 s on this machine's eight cores and 119 min of
+CPU; it ended SIGNOFF PASS for ota_core and SIGNOFF OPEN for swale_quad, with
+42 of 49 items passed and the seven open ones not built yet. Drawing and
+extracting the core moved the figures by little against the same circuit on
+its schematic (signoff sim with --schematic): gain by -1.4 to -1.5 dB, UGBW by
+-2.4 %, the differential margin by -1.0 degree, the common-mode margin by -2.0
+to -2.2 degrees and the noise by +1.4 to +1.6 %.
 
 Rows not met or not built are listed in `signoff/pending`, which CI prints.
 

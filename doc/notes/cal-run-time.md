@@ -7,3 +7,5 @@ A cal run must take at most 30 s of CPU on one thread, so that 65 runs fit a CI 
 3. Trapezoidal integration on top brought it to 40 s, but stopped with "timestep too small" at start-up at a looser reltol, so gear stays.
 
 The run still misses 30 s. The remaining cost is about 350 thick-oxide PSP devices evaluated at every clock edge, of which the ten level_up cells and their buffers are a third.
+
+With the core drawn and extracted, the decks of the CI run (signoff run, every configuration, in a fresh clone) take 72 s of CPU at tt and 90 s at fast_hot seed 20, each rerun alone under time. The extracted core adds about 960 capacitors and the resistor body nodes of the cmfb. The run time stays open; the CI run still ends in 16 minutes on eight cores.
