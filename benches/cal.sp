@@ -18,7 +18,6 @@ swale_quad calibration at power-up
 vavdd avdd 0 pwl(0 {ramp_us > 0 ? 0 : vdd} {max(ramp_us, 1e-3) * 1u} {vdd})
 vdvdd dvdd 0 {vddd}
 
-
 * 500 kHz clock and power-on reset from the bench
 vclock clock_source 0 pulse(0 {vddd} 1u 5n 5n 995n 2u)
 rclock clock_source clk 50
