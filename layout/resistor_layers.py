@@ -24,9 +24,16 @@ def mend(path):
             region = db.Region(cell.shapes(psd))
             if region.is_empty():
                 raise ValueError(f"{cell.name} has no pSD")
+            # a cell read back from a mended GDS (the core's blocks) already has them
+            added = False
             for layer in layers:
-                cell.shapes(layout.layer(*layer)).insert(region)
-            mended.append(cell.name)
+                shapes = cell.shapes(layout.layer(*layer))
+                missing = region - db.Region(shapes)
+                if not missing.is_empty():
+                    shapes.insert(missing)
+                    added = True
+            if added:
+                mended.append(cell.name)
     layout.write(path)
     return mended
 

@@ -78,8 +78,7 @@ class Coverage(unittest.TestCase):
                     continue
                 with self.subTest(deck=deck, collector=collector):
                     self.assertIn((collector, emitter), pairs.get("vce", set()))
-                    if base != collector:
-                        self.assertIn((base, collector), pairs.get("vbc", set()))
+                    self.assertIn((base, collector), pairs.get("vbc", set()))
 
 
 if __name__ == "__main__":

@@ -45,6 +45,17 @@ class Mend(unittest.TestCase):
             self.assertEqual(area(path, "rppd_B", resistor_layers.NSD), 0)
             self.assertEqual(area(path, "nmos_C", resistor_layers.EXTBLOCK), 0)
 
+    def test_second_mend_adds_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cell.gds")
+            write(path, {"rhigh_A": [(resistor_layers.PSD, (0, 0, 500, 4000))]})
+            self.assertEqual(resistor_layers.mend(path), ["rhigh_A"])
+            self.assertEqual(resistor_layers.mend(path), [])
+            layout = db.Layout()
+            layout.read(path)
+            shapes = layout.cell("rhigh_A").shapes(layout.find_layer(*resistor_layers.NSD))
+            self.assertEqual(shapes.size(), 1)
+
     def test_resistor_without_psd_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "cell.gds")
