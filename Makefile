@@ -95,6 +95,11 @@ rules: layout
 plots: layout
 	python3 layout/plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
 
+# the calibration logic to a routed layout; prints violations and the worst slacks
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
 
