@@ -34,5 +34,12 @@ let pm_deg = 180 + phase_ugbw * 180 / pi
 echo "gain_db = $&dc_gain"
 echo "ugbw_mhz = $&ugbw_mhz"
 echo "pm_deg = $&pm_deg"
+
+* the curve for the datasheet
+let gain_curve_db = vdb(vd)
+let phase_curve_deg = 180 / pi * cph(vd)
+set wr_vecnames
+set wr_singlescale
+wrdata ac_response.txt gain_curve_db phase_curve_deg
 .endc
 .end

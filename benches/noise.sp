@@ -21,5 +21,12 @@ noise v(outp, outn) vac lin 1 10k 10k 1
 setplot noise1
 set filetype=ascii
 write noise_parts.raw
+
+* the spectrum for the datasheet; this sweep's densities are plot noise2
+noise v(outp, outn) vac dec 10 10 100meg
+setplot noise2
+set wr_vecnames
+set wr_singlescale
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end
