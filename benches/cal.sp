@@ -21,7 +21,9 @@ vdvdd dvdd 0 {vddd}
 * 500 kHz clock and power-on reset from the bench
 vclock clock_source 0 pulse(0 {vddd} 1u 5n 5n 995n 2u)
 rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 {rst_us * 1u} 0 {rst_us * 1u + 5n} {vddd})
+* rst_n starts high and falls at 2 ns, because the logic in Icarus sees no
+* edge on an input that is low from time zero
+vreset reset_source 0 pwl(0 {vddd} 2n {vddd} 7n 0 {rst_us * 1u} 0 {rst_us * 1u + 5n} {vddd})
 rreset reset_source rst_n 50
 
 .include benches/fixture.inc

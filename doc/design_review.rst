@@ -182,9 +182,11 @@ Review of the first circuit
    * - C2
      - The logic stays unknown when rst_n rises before the first clock edge.
      - Serious
-     - Not repaired yet: the reset synchroniser comes with the logic's bench
-       and reset test.
-     - not built yet (pending)
+     - Fixed. rst_n asserts every flop of the logic at once, and its release
+       reaches them through two flops on clk. The cal bench's rst_n starts
+       high and falls at 2 ns, so that Icarus sees the edge.
+     - row reset_before_clock at fast_hot (1 us ramp, rst_n at 0.5 us, first
+       clock edge at 1 us); reset test, row logic_reset
    * - C3
      - The ring's base-collector junctions forward-bias by 0.31 to 0.77 V on
        every supply ramp, and a 10 us ramp stopped the cal transient.

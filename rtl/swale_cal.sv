@@ -29,11 +29,24 @@ module swale_cal (
   phase_t phase;
   logic [4:0] count;
   logic [2:0] bit_index;
+  logic rst_meta_n, rst_sync_n;
   logic ready_meta, ready_sync;
 
-  // ready comes from the analog domain
+  // rst_n asserts every flop at once, and its release passes two flops on clk,
+  // because it may rise at any time, before the clock starts as well
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      rst_meta_n <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta_n <= 1'b1;
+      rst_sync_n <= rst_meta_n;
+    end
+  end
+
+  // ready comes from the analog domain
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       ready_meta <= 1'b0;
       ready_sync <= 1'b0;
     end else begin
@@ -54,8 +67,8 @@ module swale_cal (
   end
 
   // search
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       phase <= WAIT;
       count <= '0;
       bit_index <= 3'd5;
