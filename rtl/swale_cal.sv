@@ -14,7 +14,7 @@ module swale_cal (
     output logic       limit
 );
 
-  localparam int WaitCycles = 16;
+  localparam int WaitCycles = 32;
   localparam int ResetCycles = 2;
   localparam int IntegrateCycles = 16;
 

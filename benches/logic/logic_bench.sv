@@ -4,7 +4,7 @@ module logic_bench;
 
   localparam int HalfPeriod = 1000;
   localparam int SyncCycles = 2;
-  localparam int WaitCycles = 16;
+  localparam int WaitCycles = 32;
   localparam int ResetCycles = 2;
   localparam int BudgetCycles = 200;
   localparam int HoldCycles = 24;
