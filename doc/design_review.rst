@@ -29,16 +29,19 @@ Plan review
      - trim_dac has a rounding unit into fn, switched by round. The logic
        keeps it on during the search and turns it off at done, so the held
        code is the nearest one and the residual stays within half a step.
-     - cal bench, signed residual_uv of every seed; the logic bench sweep is
-       not built yet (pending)
+     - cal bench, signed residual_uv of every seed; the logic bench sweeps
+       the offset in sixteenths of a step, both signs (row logic_bench)
    * - R2
      - With avdd ramping over 100 us and rst_n high at 5 us, the wait ends
        near 1.1 V and a dead amplifier decides the MSB.
      - Serious
-     - ptat_reference has a ready detector, and the logic counts 16 cycles
+     - ptat_reference has a ready detector, and the logic counts 32 cycles
        after a synchronised ready and goes back to the wait whenever ready
        falls before done. limit marks a search that ends on code 0 or 63.
-     - row ramp_calibration at tt and slow_cold
+       The plan's 16 cycles were doubled when a 10 us ramp showed the
+       common-mode loop still recovering at the first output reset.
+     - rows ramp_calibration at tt and slow_cold,
+       reset_common_mode_fast_ramp_low and _high; logic bench
    * - R3
      - A plain delta-Vbe cell puts one collector at avdd minus two Vgs, 1.6
        to 2.4 V, above BVceo.
@@ -53,7 +56,9 @@ Plan review
      - Serious
      - The transient ends when its windows close, saves only what the
        measures read, and runs with the XSPICE truncation tolerance restored.
-       A cal run takes about 41 s of CPU, not yet the 30 s planned (pending).
+       A cal run took 41 s of CPU on the first schematic and takes 72 to
+       90 s with the core extracted, against the 30 s planned. Three
+       attempts are recorded and the item stays pending as out of reach.
      - the cal decks of the CI run at tt and fast_hot seed 17, rerun alone
        under time
    * - R5
@@ -71,20 +76,20 @@ Plan review
        times harder than slow_cold.
      - Moderate
      - The latch PMOS are long and narrow against 6 um pull-downs.
-     - crossing run not yet made (pending)
+     - make crossings, level bench at sf and fs with dvdd 1.08 and 1.32 V
+       against avdd 3.0 and 3.6 V; rows level_up_delay and level_up_swing
    * - R7
      - Single hv MOS see the full 3.6 V supply.
      - Moderate
      - None to the topology. The kit rates the thick oxide for a 3.3 V
        supply with BVdss of at least 5.3 V.
-     - largest hv Vds not yet printed (pending)
+     - row hv_vds at fast_hot (3.6 V), stated in the datasheet
    * - R8
      - The 27 C code over-corrects the MOS share of the offset at 125 C.
      - Moderate
      - Folding sources and sinks carry 256 um2 each, which puts the MOS
        share near 0.22 mV sigma by hand calculation.
-     - drift bench (stretch row); the MOS-only pre-trim run is not built
-       (pending)
+     - drift bench and mos_share bench (stretch rows)
    * - R9
      - The NMOS sinks give 15 nV/rtHz instead of 10.
      - Moderate
@@ -93,8 +98,8 @@ Plan review
    * - R10
      - The ring runs at the low end of the npn13G2 model's fitted range.
      - Moderate
-     - None to the design. The datasheet will state it.
-     - datasheet (pending)
+     - None to the design. The datasheet states it.
+     - datasheet
    * - R11
      - A differential input above about 1.6 V breaks the off side's
        emitter-base junction.
@@ -231,7 +236,7 @@ Review of the first circuit
        npn13G2 at its nominal area prints the MOS share. The run time is not
        repaired.
      - rows hv_vds (fast_hot) and mos_share (20 seeds at tt); cal run time
-       pending
+       pending as out of reach
    * - C9
      - No row sees the fixed unit or the rounding source.
      - Serious
