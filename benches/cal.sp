@@ -54,6 +54,9 @@ aend [end_d] [run_end] end_source
 
 * the output latch has no reset, so it starts low instead of metastable
 .ic v(xdut.xbody.xcomp.q)=0
+* a starting guess for the operating point, whose outputs the logic leaves
+* unreset; slow_cold seed 5 found no operating point from the solver's own start
+.nodeset v(outp)=1.2 v(outn)=1.2
 
 .control
 set num_threads=1

@@ -30,14 +30,15 @@ def run_deck(name, folder):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
+    # ngspice's notes on stderr can land inside a line of stdout, so the two are kept apart
+    log, notes = os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.err")
+    with open(log, "w") as output, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors)
+    with open(log) as output, open(notes) as errors:
+        text, error_text = output.read(), errors.read()
     if done.returncode != 0:
         raise ModelError(f"ngspice exited with {done.returncode} on {name}; see {log}")
-    bad = [line for line in text.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    bad = [line for line in (text + error_text).splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
     if bad:
         raise ModelError(f"{name}: {bad[0].strip()}")
     return text
