@@ -91,9 +91,11 @@ layout: build/gds/ota_core.gds
 rules: layout
 	python3 layout/kit_rules.py build/gds/ota_core.gds
 
-# the committed picture of the drawn core
+# the committed pictures: the drawn core, and the datasheet's curves from the
+# run folders of the last signoff run of swale_quad
 plots: layout
 	python3 layout/plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
+	python3 doc/plot_datasheet.py build/signoff/swale_quad doc/plots
 
 # the calibration logic to a routed layout; prints violations and the worst slacks
 .PHONY: flow
