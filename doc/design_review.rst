@@ -56,8 +56,8 @@ Plan review
      - Serious
      - The transient ends when its windows close, saves only what the
        measures read, and runs with the XSPICE truncation tolerance restored.
-       A cal run took 41 s of CPU on the first schematic and takes 72 to
-       90 s with the core extracted, against the 30 s planned. Three
+       A cal run took 41 s of CPU on the first schematic and takes 67 to
+       68 s with the core extracted, against the 30 s planned. Three
        attempts are recorded and the item stays pending as out of reach.
      - the cal decks of the CI run at tt and fast_hot seed 17, rerun alone
        under time
@@ -132,8 +132,8 @@ Second review of the plan
      - Serious
      - offset_uv, pretrim_uv and shift_uv are magnitudes. The signed values
        are printed beside them as residual_uv, pretrim_signed_uv,
-       shift_cold_uv and shift_hot_uv. The stress and model figures must be
-       magnitudes too when they are built.
+       shift_cold_uv and shift_hot_uv. The stress and model figures are
+       magnitudes too, with the signed values beside them.
      - tests of the cal and drift measurements with negative known answers
    * - 3
      - On a 10 ms ramp a current-only ready rises near 2 V, and the search
@@ -150,7 +150,8 @@ Second review of the plan
      - The stress reader must find each unit's side by tracing its drawn base
        or collector to the labelled net, and carry a case with two sides
        swapped.
-     - not built yet (pending, stress)
+     - stress bench, whose reader traces each unit's base and collector;
+       tests with two units' sides swapped and with an untraceable unit
    * - 5
      - A wrong code rails the outputs, s0 reads zero and the ratio gives 0 uV.
      - Serious

@@ -29,29 +29,31 @@ until reset. The main figure is the input offset after calibration.
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME (`signoff run -j 8` on both configurations, commit fcefdfa). The
+empty HOME (`signoff run -j 8` on both configurations, commit 9c807c1). The
 swale_quad rows simulate the whole circuit with ota_core extracted from its
 layout (capacitance only) and the other blocks on their schematics; the
 ota_core rows simulate the extracted core alone. Each figure is the worst over
 the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
-3.6 V, 125 C), and over 20 mismatch seeds where the row has them.
+3.6 V, 125 C), and over 20 mismatch seeds where the row has them. The
+datasheet, `doc/datasheet.md`, gives minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
 | Differential DC gain | at least 70 dB | 92.2 dB (92.2 to 93.5) | fast_hot | ac, extracted core |
 | Unity-gain bandwidth | at least 1 MHz | 2.74 MHz (2.74 to 3.31) | slow_cold | ac, extracted core |
 | Phase margin, differential loop | at least 55 deg | 85.4 deg | fast_hot | ac, extracted core |
-| Phase margin, CMFB loop | at least 50 deg | 62.0 deg (crossover 261 kHz) | slow_cold | cmloop, extracted core |
+| Phase margin, CMFB loop | at least 50 deg | 62.0 deg | slow_cold | cmloop, extracted core |
 | Output common mode against vref | at most 10 mV | 0.34 mV | fast_hot | ac, extracted core |
 | Input noise at 10 kHz | at most 50 nV/rtHz | 25.3 nV/rtHz | fast_hot | noise, extracted core |
 | Offset after calibration, typical, no mismatch | at most 400 uV | 1.75 uV | tt | cal, extracted core |
 | Offset after calibration, 20 seeds at every corner | at most 400 uV | 167.5 uV | fast_hot, seed 20 | cal, extracted core |
-| Calibration length | at most 200 cycles | 132 cycles | every run | cal, extracted core |
+| Calibration length | at most 200 cycles | 150 cycles | every run | cal, extracted core |
 | Offset before calibration, 20 seeds (stretch) | printed | 4.69 mV largest | tt | cal, extracted core |
 | Supply current, idle after calibration | at most 33 uA | 25.6 uA | tt | cal, extracted core |
 | Offset after calibration, avdd ramping over 100 us, rst_n at 5 us | at most 400 uV | 1.75 uV | tt | cal, extracted core |
 | Offset after calibration, avdd ramping over 10 us, rst_n at 5 us | at most 400 uV | 3.17 uV | fast_hot | cal, extracted core |
-| Output common mode at the end of each reset | 1.1 to 1.3 V | 1.194 to 1.201 V | fast_hot, slow_cold | cal, extracted core |
+| Offset after calibration, 1 us ramp, rst_n high at 0.5 us, before the first clock edge | at most 400 uV | 3.17 uV | fast_hot | cal, extracted core |
+| Output common mode at the end of each reset, from the operating point and after a 10 us ramp | 1.1 to 1.3 V | 1.194 to 1.224 V | fast_hot, slow_cold | cal, extracted core |
 | Trim code, nominal tt | 8 to 55 | 32 | tt | cal, extracted core |
 | Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 38 uV | tt, seed 5 | drift, extracted core |
 | MOS share of the offset before trim, sigma of 20 seeds (stretch) | at most 300 uV | 258 uV | tt | mos_share, extracted core |
@@ -67,38 +69,46 @@ the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
 | trim_dac at code 32 with round off, and the rounding step | 0.1 unit, 0.9 to 1.1 units | 0.0012 unit, 0.9998 to 1.0001 | slow_cold | dac, schematic |
 | level_up and level_down delay at avdd 3.0 and 3.6 V | at most 100 ns | 6.2 ns, 1.0 ns | slow_cold | level, schematic |
 | Largest thick-oxide MOS Vds at the operating point (printed) | the kit rates 3.3 V supplies, BVdss at least 5.3 V | 3.6 V | fast_hot | ac, extracted core |
+| Stress offset of the drawn ring, Pi_D = -14e-11 /Pa, 125 C | at most 5 uV | 0.0 uV | worst of eight directions | stress, model of the drawn GDS |
+| Stress offset with one ring unit mis-turned (stretch) | printed | 114.6 uV | unit W | stress, model of the drawn GDS |
+| Model against transistors on UGBW | at most 10 % | 0.24 % | tt | model, extracted core |
+| Logic bench, 1362 searches | 0 failures | 0 | | logic, Icarus |
+| Reset test | 0 unknown outputs | 0 | | reset, Icarus |
+| Logic flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 199.6 ns, 0.117 ns | slow and fast | flow, OpenROAD |
 | Unity-gain bandwidth of the core alone | at least 1 MHz | 3.01 MHz | fast_hot | core, extracted core |
 | Ring junctions at plus and minus 0.5 V, core alone, with slow MOS and fast passives | 0.3 V, 1.5 V | -0.017 V, 1.09 V | slow_mos_fast_passives, slow_cold | core_overdrive, extracted core |
 | DRC, LVS of ota_core | zero errors, match | zero errors, match | | signoff, kit's KLayout deck, Magic and netgen |
-| Stress offset of the drawn ring | at most 5 uV | not built | | |
-| Model against transistors on UGBW | at most 10 % | not built | | |
-| Logic bench, reset test, flow | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built | | |
+| Planted faults | each caught | 4 of 4 | | signoff faults check |
 
-That CI run took 16 min 18 s on this machine's eight cores and 119 min of
-CPU; it ended SIGNOFF PASS for ota_core and SIGNOFF OPEN for swale_quad, with
-42 of 49 items passed and the seven open ones not built yet. Drawing and
-extracting the core moved the figures by little against the same circuit on
-its schematic (signoff sim with --schematic): gain by -1.4 to -1.5 dB, UGBW by
--2.4 %, the differential margin by -1.0 degree, the common-mode margin by -2.0
-to -2.2 degrees and the noise by +1.4 to +1.6 %.
+That CI run took 14 min 10 s on this machine's eight cores and 100 min of
+CPU, and ended SIGNOFF PASS for both ota_core and swale_quad.
+Drawing and extracting the core moved the figures by little against the same
+circuit on its schematic (signoff sim with --schematic, commit fcefdfa): gain
+by -1.4 to -1.5 dB, UGBW by -2.4 %, the differential margin by -1.0 degree,
+the common-mode margin by -2.0 to -2.2 degrees and the noise by +1.4 to
++1.6 %.
 
-Rows not met or not built are listed in `signoff/pending`, which CI prints.
+Rows not met are listed in `signoff/pending`, which CI prints.
 
 ## Using it
 
 The project needs the `signoff` command, the project's sign-off tool, besides
-ngspice, xschem, Magic, Icarus Verilog, GNU make, Python 3 with KLayout's
-Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
-last line is SIGNOFF PASS is signed off. The simulation post scripts use
-Python's standard library alone; the layout scripts use KLayout's module.
+ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`, by default `/opt/orfs/flow`), GNU make,
+Python 3 with KLayout's Python module, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. The
+simulation post scripts and the model use Python's standard library, the
+layout scripts and the stress reader KLayout's module, and the datasheet's
+plots matplotlib (`python3 -m pip install matplotlib`).
 
 | Command | Does |
 |---|---|
 | `make calibrate` | builds everything and runs one calibration at tt; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`) |
+| `make test` | builds everything and runs the tests of the project's own measurements, the model and the stress reader |
 | `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/ota_core.gds` |
-| `make test` | builds everything and runs the tests of the project's own measurements |
 | `make rules` | prints two of the kit's rules measured on the drawn core (LU.b distance, space beside wide lines); the kit's DRC run by signoff is the gate |
-| `make plots` | redraws `doc/plots/ota_core_layout.png` from the core's GDS |
+| `make flow` | takes the calibration logic through the kit's OpenROAD flow and prints its violations and slack |
+| `make plots` | redraws the layout picture, and the datasheet's curves from the last `signoff run` of swale_quad |
 | `make crossings` | runs the short benches at the crossing corners of `benches/crossings.toml`, outside CI; the results are in `doc/crossings.md` |
 | `bash .ci/run` | the CI job: builds from source, runs `make test` and `make rules`, prints the open items and runs `signoff run` on each configuration in `signoff/` |
 
@@ -118,8 +128,8 @@ Python's standard library alone; the layout scripts use KLayout's module.
 
 | Phase | Cycles | Action |
 |---|---|---|
-| reset | while rst_n is low | inputs shorted, outputs reset, rounding unit on, code 32 |
-| wait | 16 after a synchronised ready | as in reset; the wait starts again whenever ready falls before done |
+| reset | while rst_n is low, and 2 more for the reset synchroniser | inputs shorted, outputs reset, rounding unit on, code 32 |
+| wait | 32 after a synchronised ready | as in reset; the wait starts again whenever ready falls before done |
 | each bit, MSB first | 2 + 16 + 1 | trial bit set with the outputs reset, 16 cycles of integration, one strobe; the bit is kept when outp ends above outn |
 | done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 63 |
 
@@ -128,8 +138,12 @@ outn, so an output still above after integration means the trial code falls
 short and the bit is kept. A fixed unit into fn balances code 32 with the
 rounding unit off, so the held levels include zero. The rounding unit adds
 one more unit into fn during the search, half a step, so that the search ends
-on the nearest code. With the supply up at reset the search takes 132 cycles
-from rst_n, two of them for the ready synchroniser.
+on the nearest code. rst_n asserts every flop at once and is released through
+two flops on clk, so it may rise before the clock starts. With the supply up
+at reset the search takes 150 cycles from rst_n, two for the reset
+synchroniser and two for the ready synchroniser. The wait after ready is 32
+cycles because a 10 us ramp showed the common-mode loop still recovering at
+the first output reset after a 16-cycle wait.
 
 ## Blocks
 
@@ -186,6 +200,11 @@ Every row of `signoff/swale_quad.toml` simulates the core extracted, and
 | `benches/drift.sp` | trim by operating points at 27 C, then the offset shift at -40 C and 125 C |
 | `benches/overdrive.sp` | npn13G2 junctions with the input swept over plus and minus 0.5 V |
 | `benches/core.sp` | ota_core alone in unity feedback with 5 pF on each output |
+| `benches/model.py` | the model's block simulations (transconductance into shorted outputs, output impedance, noise, trim step), its fit and its error against a transistor AC run of its own |
+| `benches/stress.py` | the package-stress offset of the drawn ring from its GDS, and the same ring with one unit mis-turned |
+| `benches/logic/run.sh logic` | the self-checking bench of the calibration logic around a model of the analog, in Icarus |
+| `benches/logic/run.sh reset` | the reset test, which counts unknown outputs, in Icarus |
+| `flow/run.sh` | the calibration logic through the kit's OpenROAD flow: violations, and setup and hold slack at the slow and fast corners with a 5 % derate |
 
 The offset after trim is measured by ratio: the output slope at zero input
 against the slope with a 1 mV bridge step, so that gm and the load cancel and
@@ -199,6 +218,31 @@ analysis, so the noise of the clocked circuit is an estimate from .noise.
 `benches/post` holds the scripts that turn the benches' traces into figures,
 and `tests` their tests. Block benches of the reference, DAC and comparator
 are in `benches/blocks`.
+
+## Model
+
+`model/swale.py` holds the amplifier's equations: the open-loop response
+Gm Ro with the output pole and one non-dominant pole, the unity-gain
+frequency in closed form, the input noise as the ring's shot noise plus the
+rest of the circuit's noise current over Gm, and the code and residual that
+the search leaves for a given offset. `benches/model.py` fits Gm, Ro, the
+output capacitance, the non-dominant pole and the trim step at each corner
+from block simulations of the circuit, and compares the model's unity-gain
+bandwidth with a transistor AC run. `model/stress.py` reads the drawn ring's
+GDS and gives its package-stress offset. Both have tests with known answers in
+`tests/`.
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy of the
+project, and each must fail a row that passes without it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fold_bias_one_finger | ptat_reference's fold bias mirror drawn with one finger of four | ugbw (0.69 to 0.84 MHz); the model's Gm and bandwidth fall with it |
+| dac_fixed_unit_swapped | the gates of trim_dac's fixed-unit switches swapped | dac_balance (2.0 units) |
+| misturned_ring_unit | one unit of the ring table turned the wrong way, which LVS still matches | stress_offset (114.5 uV) |
+| cal_logic_no_trial_bit | the logic never sets the next trial bit | logic_bench |
 
 ## Design notes
 

@@ -9,3 +9,5 @@ A cal run must take at most 30 s of CPU on one thread, so that 65 runs fit a CI 
 The run still misses 30 s. The remaining cost is about 350 thick-oxide PSP devices evaluated at every clock edge, of which the ten level_up cells and their buffers are a third.
 
 With the core drawn and extracted, the decks of the CI run (signoff run, every configuration, in a fresh clone) take 72 s of CPU at tt and 90 s at fast_hot seed 20, each rerun alone under time. The extracted core adds about 960 capacitors and the resistor body nodes of the cmfb. The run time stays open; the CI run still ends in 16 minutes on eight cores.
+
+With the 32-cycle wait and the reset synchroniser, the decks of the CI run at commit 9c807c1 take 66.9 s of CPU at tt and 67.9 s at fast_hot seed 20, each rerun alone under /usr/bin/time. The three attempts above are the record for this item, which stays open as out of reach; the whole CI run took 14 minutes on eight cores and 100 minutes of CPU, within the two hours that CI allows.

@@ -1,0 +1,249 @@
+# SWALE-QUAD datasheet
+
+SWALE-QUAD is a fully differential operational transconductance amplifier on
+IHP SG13G2 for the bridge front end of a pressure sensor in a molded package.
+Its input pair is eight npn13G2 units in an orthogonal centroid ring, so that
+the piezojunction shift that mold stress puts on the units cancels between
+the two sides. A folded cascode in thick-oxide MOS gives the gain, a
+continuous-time CMFB holds the outputs at the 1.2 V reference, and a PTAT
+reference biases every block. At every power-up the calibration logic shorts
+the inputs and sets a 6-bit current trim into the folding nodes by a binary
+search on a latched comparator. The offset left after calibration lies within
+half a trim step, and the code holds until the next reset.
+
+The IP is the SPICE top level `swale_quad` (`top/swale_quad.spice`) with its
+xschem leaf cells, the drawn OTA core `ota_core`, and the SystemVerilog
+calibration logic `swale_cal` (`rtl/swale_cal.sv`).
+
+## Block diagram
+
+```
+            avdd 3.0..3.6 V                                      dvdd 1.08..1.32 V
+ inp ──┐                                                           ┌──────────────────┐
+ inn ──┤ cal_switches ── input_ring ── folded_cascode ─┬─ outp ──┐ │ swale_cal (SV)   │
+       │  (short)        8 x npn13G2   collector        ├─ outn ──┤ │ binary search    │
+       │                 + dummies     cascodes, fp/fn  │  5 pF   │ └──┬────────────▲──┘
+       │                                  ▲      ▲      │  each   │    │ trim,      │ decision,
+       │                         trim_dac ┘      └ cmfb ◄─ vref   │    │ round,     │ ready
+       │                      (6 bit + round)                     │    │ short,     │
+ clk, rst_n ─► swale_cal                              comparator ◄┘    │ reset,     │
+                                  ▲                                    │ strobe     │
+                                  └──── level_up ◄─ sg13g2_buf_1 ◄─────┘            │
+ ptat_reference ─► bias currents to every block, ready ─► level_down ───────────────┤
+                                                    comparator ─► level_down ───────┘
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | analog supply |
+| avss | supply | 0 V | analog ground and substrate, the one ground of the IP |
+| dvdd | supply | 1.08 to 1.32 V | calibration logic, standard-cell buffers and the low side of the level shifters |
+| inp, inn | input | avdd/2 | bridge outputs, differential input within plus and minus 0.5 V |
+| vref | input | 1.2 V | output common-mode target and the ready detector's reference |
+| outp, outn | output | common mode at vref | differential outputs, for 5 pF each |
+| clk | input | dvdd | 500 kHz calibration clock |
+| rst_n | input | dvdd | reset, low active; asserts at once and is released through two flops on clk |
+| done | output | dvdd | calibration finished, the code is held |
+| limit | output | dvdd | the search ended on code 0 or 63, so the offset may lie outside the trim range |
+| trim[5:0] | output | dvdd | the held code, for test |
+
+Between `swale_quad` and `swale_cal` the signals trim[5:0], round, short,
+reset and strobe go from the logic to the analog, and decision and ready come
+back. In a system the two are placed side by side with these nets joined.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| avdd | 3.0 | 3.3 | 3.6 | V |
+| dvdd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Input common mode | | avdd/2 | | V |
+| Differential input | -0.5 | | 0.5 | V |
+| vref | | 1.2 | | V |
+| Load on each output | | 5 | | pF |
+| Clock frequency | | 500 | | kHz |
+| avdd ramp at power-up | 1 | | 1000 | us |
+
+The differential input range is set by the npn13G2 emitter-base junction,
+which breaks down at 1.0 V minimum (plan review R11). rst_n may rise at any
+time, before the clock starts as well, and the calibration waits for ready in
+any case.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run at commit 9c807c1, `signoff run` on
+`signoff/swale_quad.toml` in a fresh clone. Each is simulated on the whole
+circuit with ota_core extracted from its layout (capacitance only) and the
+other blocks on their schematics, unless the source column says otherwise.
+Min and max are taken over the corners tt (3.3 V, 27 C), slow_cold (ss, wcs,
+3.0 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 125 C), and over the 20 mismatch
+seeds of each corner where the row has them. Typ is tt.
+
+| Parameter | Min | Typ | Max | Unit | Specification | Source |
+|---|---|---|---|---|---|---|
+| Differential DC gain | 92.2 | 93.1 | 93.5 | dB | at least 70 | ac, extracted core |
+| Unity-gain bandwidth, 5 pF each output | 2.74 | 3.02 | 3.31 | MHz | at least 1 | ac, extracted core |
+| Phase margin, differential loop | 85.4 | 85.4 | 85.4 | deg | at least 55 | ac, extracted core |
+| Phase margin, CMFB loop | 62.0 | 64.9 | 68.5 | deg | at least 50 | cmloop, extracted core |
+| Output common mode against vref | | 0.26 | 0.34 | mV | | ac, extracted core |
+| Input noise at 10 kHz | 20.8 | 22.8 | 25.3 | nV/rtHz | at most 50 | noise (.noise), extracted core |
+| Offset before calibration, 20 seeds at tt | 2.3 | 2.9 | 4691 | uV | printed | cal, extracted core |
+| Offset after calibration, every corner and seed | 0.49 | 1.75 | 167.5 | uV | at most 400 | cal, extracted core |
+| Trim step at the input | 201 | 259 | 348 | uV | | model bench, extracted core |
+| Calibration length from rst_n, supply up | | 150 | | cycles | at most 200 | cal, extracted core |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds | | | 38 | uV | stretch, at most 300 | drift, extracted core |
+| Supply current, idle after calibration | 18.2 | 25.6 | 37.5 | uA | at most 33 at tt | cal, extracted core |
+| Reference current after a supply ramp | 1.76 | 2.50 | 3.68 | uA | at least 0.3 | startup, extracted core |
+| Reference settling after avdd passes 90 % | | 0.44 | 1.00 | us | at most 20 | startup, extracted core |
+| avdd at which ready rises, 2 ms ramp | 2.78 | 2.79 | 2.81 | V | at most 2.95 | ready, schematic |
+| avdd at which ready falls, 2 ms ramp | 2.68 | 2.69 | 2.71 | V | | ready, schematic |
+| Stress offset of the drawn ring, Pi_D = -14e-11 /Pa, 125 C | | 0.0 | | uV | at most 5 | stress, model of the drawn GDS |
+| Stress offset with one ring unit mis-turned | | 114.6 | | uV | printed | stress, model of the drawn GDS |
+| Model against transistors on unity-gain bandwidth | | 0.24 | 0.24 | % | at most 10 | model bench, extracted core |
+
+The offset after calibration is the input-referred offset measured by ratio
+after done, the output slope at zero input against the slope with a 1 mV
+bridge step, so that the transconductance and the load cancel. The noise is
+the input-referred density from `.noise` with the search finished and the
+clock stopped. ngspice has no periodic noise analysis, so the noise of the
+clocked circuit is an estimate from `.noise`.
+
+![Loop gain at the three corners](plots/loop_gain.png)
+
+![Input noise at the three corners](plots/input_noise.png)
+
+## Calibration
+
+Calibration starts by itself once rst_n is high and the reference reports
+ready. The logic shorts both bases to inn, resets the outputs and turns on a
+rounding unit of half a step, then searches the code MSB first. For each bit
+the trial bit is set, the outputs are reset for 2 cycles, they integrate the
+residual offset on the 5 pF loads for 16 cycles, and the comparator is
+strobed once. A bit is kept when outp ends above outn. At done the rounding
+unit turns off, the short is released and the code holds until rst_n falls.
+
+| Phase | Cycles | State |
+|---|---|---|
+| reset | while rst_n is low, and 2 more for the synchroniser | inputs shorted, outputs reset, rounding unit on, code 32 |
+| wait | 32 after ready, which has a two-flop synchroniser of its own | as in reset; the wait starts again whenever ready falls before done |
+| each bit, MSB first | 2 + 16 + 1 | trial bit set, outputs reset, 16 cycles of integration, one strobe |
+| done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 63 |
+
+With the supply already up when rst_n rises, done comes after 150 cycles
+(300 us at 500 kHz). When rst_n rises during a supply ramp, the search
+starts 32 cycles after ready. On a 100 us ramp with rst_n high at 5 us, done
+came 189 cycles after rst_n at tt and 193 at slow_cold, most of them spent
+waiting for the supply. The wait is
+twice the plan's, because a 10 us ramp showed the common-mode loop still
+recovering at the first output reset (design note "Output common mode after a
+fast supply ramp"). A code bit steers its unit into fp when set, and code 32
+with the rounding unit off is balanced by a fixed unit into fn, so the held
+levels include zero. The rounding unit makes the search end on the nearest
+code.
+
+![A calibration at tt](plots/calibration.png)
+
+![Offsets before and after calibration](plots/offsets.png)
+
+## Model
+
+`model/swale.py` describes the amplifier by its equations, with parameters
+fitted at each corner from block simulations of the circuit in the model's
+own command bench (`benches/model.py`). The transconductance Gm is read into
+shorted outputs, the output resistance Ro and capacitance from opposite test
+currents into the outputs, the non-dominant pole f2 from the phase of Gm at
+the crossover, and the trim step from the input that cancels one code step.
+
+A(f) = Gm / (1 + j f/f2) x Ro / (1 + j 2 pi f Ro C), with C = Co + CL
+
+en^2 = 4 k T / Gm + in^2 / Gm^2
+
+Vres = Vos - s (n - 32), with n = clip(32 + round(Vos / s), 0, 63)
+
+| Parameter | slow_cold | tt | fast_hot | Unit |
+|---|---|---|---|---|
+| Gm | 87.4 | 96.3 | 105.7 | uS |
+| Ro | 0.54 | 0.47 | 0.39 | GOhm |
+| Co, beside the 5 pF load | 0.080 | 0.078 | 0.077 | pF |
+| f2 | 34.4 | 38.4 | 41.6 | MHz |
+| Unity-gain bandwidth, model | 2.731 | 3.008 | 3.302 | MHz |
+| Unity-gain bandwidth, transistors | 2.737 | 3.015 | 3.309 | MHz |
+| Ring shot noise at the input, 4kT/Gm | 12.1 | 13.1 | 14.4 | nV/rtHz |
+| Trim step s at the input | 201 | 259 | 348 | uV |
+| Residual bound s/2 | 101 | 130 | 174 | uV |
+
+The figures come from the same CI run, with ota_core extracted. The model's
+noise term in is fitted to the transistor noise at each corner, so the model
+gives the split of the noise between the ring and the rest of the circuit
+(about a third of the power is the ring's), not an independent figure.
+
+## Package stress
+
+The stress reader (`model/stress.py`) opens the drawn ring's GDS with
+KLayout's database, finds each npn13G2 instance, takes its position and the
+long axis of its emitter window from the layout, and traces its base and
+collector through Metal1 to Metal4 to the labelled nets, so the side of each
+unit comes from the metal and not from the plan. It applies dIs/Is = Pi_D
+(sigma_xx - sigma_yy) in each unit's own axes, with sigma_xx falling
+quadratically from -140 MPa at the die centre to -80 MPa at the edge of a
+2 mm die, sigma_yy = 0.6 sigma_xx, and the ring 600 um from the die centre in
+eight directions. The offset is Vt ln(IsA / IsB) at 125 C.
+
+| Case | Offset | Unit |
+|---|---|---|
+| Drawn ring, Pi_D = -14e-11 /Pa, worst of eight directions | 0.0 | uV |
+| Drawn ring, Pi_D = -10e-11 /Pa | 0.0 | uV |
+| One unit mis-turned, worst unit and direction (unit W, ring at 0 degrees from the die centre) | 114.6 | uV |
+
+The four units of each side sit on the corners and edges of the ring with two
+of each orientation, so a uniform field and a linear gradient cancel within
+each side, and a field that is quadratic in the distance from any point gives
+both sides the same sum. The field of the specification is of that form, so
+the drawn ring reads zero to the printed precision. One unit turned the wrong
+way leaves 114.6 uV, about two thirds of a trim step at 125 C, which LVS and
+DRC cannot see.
+
+## Layout
+
+The OTA core, ota_core, is 250 x 170 um and holds the input ring, the folded
+cascode and the CMFB, wired on Metal3 and Metal4. It passes the kit's KLayout
+DRC deck with zero errors and matches its schematic in Magic and netgen (CI
+run at commit 9c807c1, `signoff run` on `signoff/ota_core.toml`).
+
+| Block | Size | Matching |
+|---|---|---|
+| input_ring | 54.4 x 62.4 um | 5 x 5 grid of the kit's npn13G2 cell on a 10 um pitch, sides A A B B A A B B from north, units turned 0 and 90 degrees in turn, 17 dummies |
+| folded_cascode | 116.0 x 80.6 um | folding sources and sinks in common-centroid arrays with dummies |
+| cmfb | 111.0 x 53.4 um | common-centroid input quad, resistors as equal strips between dummies |
+
+![ota_core layout](plots/ota_core_layout.png)
+
+The calibration logic goes through the kit's OpenROAD flow (`flow/run.sh`) to
+a 141.1 x 144.9 um block of 156 cells besides fill (132 after synthesis)
+with no routing violation, in the same CI run. With a 5 %
+derate, the worst setup slack is 199.6 ns and the worst hold slack 0.117 ns
+over the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The
+flow's own KLayout deck (the flow's make drc, run once outside CI) reports 15
+findings on this block, all die-level density rules of metal, active and poly,
+whose fill belongs to the chip's assembly. They are not in the violation
+count, and the kit's full DRC deck was not run on the logic.
+
+## Caveats
+
+- Each ring unit carries about 0.63 uA, near Vbe = 0.65 V at 27 C and 0.50 V
+  at 125 C. That is the low end of the npn13G2 model's fitted range, so the
+  ring's figures above 27 C are extrapolated (plan review R10).
+- The largest thick-oxide MOS drain-source voltage at fast_hot is 3.6 V, the
+  full supply. The kit rates the thick oxide for a 3.3 V supply with a BVdss
+  of at least 5.3 V (plan review R7).
+- The input noise is an estimate from `.noise` on the static circuit. ngspice
+  has no periodic noise analysis and its devices are silent in transient.
+- Supply current exceeds 33 uA at fast_hot (37.5 uA). The specification sets
+  that limit at tt only, where it is 25.6 uA.
+- A calibration transient takes 67 to 68 s of CPU on one thread with the core
+  extracted (the tt and fast_hot seed 20 decks of the CI run, rerun alone),
+  against the 30 s planned. This is a cost of verification, not of the IP.
+- Antenna and density rules of ota_core were not checked.
