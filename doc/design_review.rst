@@ -57,7 +57,8 @@ Plan review
      - The transient ends when its windows close, saves only what the
        measures read, and runs with the XSPICE truncation tolerance restored.
        A cal run took 41 s of CPU on the first schematic and takes 67 to
-       68 s with the core extracted, against the 30 s planned. Three
+       68 s with the core extracted (decks of the CI run at 9c807c1, rerun
+       alone), against the 30 s planned. Three
        attempts are recorded and the item stays pending as out of reach.
      - the cal decks of the CI run at tt and fast_hot seed 17, rerun alone
        under time

@@ -36,28 +36,11 @@ module logic_bench;
   // Icarus reads $isunknown of a concatenation as unknown, so it gets a vector
   assign outputs = {trim, round, short, reset, strobe, done, limit};
 
-  swale_cal dut (
-      .clk,
-      .rst_n,
-      .ready,
-      .decision,
-      .trim,
-      .round,
-      .short,
-      .reset,
-      .strobe,
-      .done,
-      .limit
-  );
+  swale_cal dut (.*);
 
   analog_model model (
-      .clk,
-      .offset_eighths,
-      .trim,
-      .round,
-      .reset,
-      .strobe,
-      .decision(model_decision)
+      .decision(model_decision),
+      .*
   );
 
   task automatic check(input bit ok, input string what);

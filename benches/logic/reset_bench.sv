@@ -33,29 +33,9 @@ module reset_case #(
     offset_eighths = 16'(37 * Case - 50);
   end
 
-  swale_cal dut (
-      .clk,
-      .rst_n,
-      .ready,
-      .decision,
-      .trim,
-      .round,
-      .short,
-      .reset,
-      .strobe,
-      .done,
-      .limit
-  );
+  swale_cal dut (.*);
 
-  analog_model model (
-      .clk,
-      .offset_eighths,
-      .trim,
-      .round,
-      .reset,
-      .strobe,
-      .decision
-  );
+  analog_model model (.*);
 
   // 500 kHz, first rising edge at 1 us as in the cal bench
   initial begin

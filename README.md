@@ -235,14 +235,17 @@ GDS and gives its package-stress offset. Both have tests with known answers in
 ## Planted faults
 
 Each is a patch in `tests/faults/` that signoff applies to a copy of the
-project, and each must fail a row that passes without it.
+project, and each must fail a row that passes without it. The figures below
+are from the faults check of the CI run at 9c807c1; the model's figures under
+the first fault are from `signoff sim signoff/swale_quad.toml model --corner
+tt` on a copy with the patch applied (Gm 24.3 uS, bandwidth 0.76 MHz).
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | fold_bias_one_finger | ptat_reference's fold bias mirror drawn with one finger of four | ugbw (0.69 to 0.84 MHz); the model's Gm and bandwidth fall with it |
 | dac_fixed_unit_swapped | the gates of trim_dac's fixed-unit switches swapped | dac_balance (2.0 units) |
 | misturned_ring_unit | one unit of the ring table turned the wrong way, which LVS still matches | stress_offset (114.5 uV) |
-| cal_logic_no_trial_bit | the logic never sets the next trial bit | logic_bench |
+| cal_logic_no_trial_bit | the logic never sets the next trial bit | logic_bench (1235 failures) |
 
 ## Design notes
 

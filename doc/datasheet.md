@@ -107,8 +107,8 @@ seeds of each corner where the row has them. Typ is tt.
 The offset after calibration is the input-referred offset measured by ratio
 after done, the output slope at zero input against the slope with a 1 mV
 bridge step, so that the transconductance and the load cancel. The noise is
-the input-referred density from `.noise` with the search finished and the
-clock stopped. ngspice has no periodic noise analysis, so the noise of the
+the input-referred density from `.noise` with the logic held at code 32,
+round off, and no clock. ngspice has no periodic noise analysis, so the noise of the
 clocked circuit is an estimate from `.noise`.
 
 ![Loop gain at the three corners](plots/loop_gain.png)
@@ -175,7 +175,8 @@ Vres = Vos - s (n - 32), with n = clip(32 + round(Vos / s), 0, 63)
 | Trim step s at the input | 201 | 259 | 348 | uV |
 | Residual bound s/2 | 101 | 130 | 174 | uV |
 
-The figures come from the same CI run, with ota_core extracted. The model's
+The figures come from the model bench of the same CI run (signoff run,
+model, at each corner), with ota_core extracted. The model's
 noise term in is fitted to the transistor noise at each corner, so the model
 gives the split of the noise between the ring and the rest of the circuit
 (about a third of the power is the ring's), not an independent figure.
@@ -191,6 +192,9 @@ unit comes from the metal and not from the plan. It applies dIs/Is = Pi_D
 quadratically from -140 MPa at the die centre to -80 MPa at the edge of a
 2 mm die, sigma_yy = 0.6 sigma_xx, and the ring 600 um from the die centre in
 eight directions. The offset is Vt ln(IsA / IsB) at 125 C.
+
+The figures come from the stress bench of the CI run at 9c807c1 (signoff run,
+stress, which reads build/gds/input_ring.gds).
 
 | Case | Offset | Unit |
 |---|---|---|
@@ -226,9 +230,10 @@ a 141.1 x 144.9 um block of 156 cells besides fill (132 after synthesis)
 with no routing violation, in the same CI run. With a 5 %
 derate, the worst setup slack is 199.6 ns and the worst hold slack 0.117 ns
 over the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The
-flow's own KLayout deck (the flow's make drc, run once outside CI) reports 15
-findings on this block, all die-level density rules of metal, active and poly,
-whose fill belongs to the chip's assembly. They are not in the violation
+flow's own KLayout deck (the flow's make drc on the CI run's block at
+9c807c1, run once afterwards outside CI) reports 15 findings, all die-level
+density rules of metal, top metal, active and poly, whose fill belongs to the
+chip's assembly. They are not in the violation
 count, and the kit's full DRC deck was not run on the logic.
 
 ## Caveats
@@ -244,6 +249,7 @@ count, and the kit's full DRC deck was not run on the logic.
 - Supply current exceeds 33 uA at fast_hot (37.5 uA). The specification sets
   that limit at tt only, where it is 25.6 uA.
 - A calibration transient takes 67 to 68 s of CPU on one thread with the core
-  extracted (the tt and fast_hot seed 20 decks of the CI run, rerun alone),
+  extracted (the tt and fast_hot seed 20 decks of the CI run at 9c807c1, rerun
+  alone under /usr/bin/time),
   against the 30 s planned. This is a cost of verification, not of the IP.
 - Antenna and density rules of ota_core were not checked.
