@@ -13,6 +13,8 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := input_ring folded_cascode cmfb ptat_reference trim_dac comparator cal_switches level_up level_down
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/ota_core.spice
 CORE_PARTS := input_ring folded_cascode cmfb
+# every other script in layout/ draws a leaf of its own
+LEAVES := $(filter-out $(CORE_PARTS) ota_core,$(basename $(notdir $(wildcard layout/*.tcl))))
 SYMBOLS := build/xschem/symbols
 
 .PHONY: all netlists rtl layout rules plots test calibrate signoff crossings clean
@@ -85,11 +87,11 @@ build/gds/%.gds: layout/%.tcl
 
 build/gds/ota_core.gds: $(CORE_PARTS:%=build/gds/%.gds)
 
-layout: build/gds/ota_core.gds
+layout: build/gds/ota_core.gds $(LEAVES:%=build/gds/%.gds)
 
 # two of the kit's rules measured on the drawn core, printed and not judged
 rules: layout
-	python3 layout/kit_rules.py build/gds/ota_core.gds
+	for cell in ota_core $(LEAVES); do python3 layout/kit_rules.py build/gds/$$cell.gds || exit 1; done
 
 # the committed pictures: the drawn core, and the datasheet's curves from the
 # run folders of the last signoff run of swale_quad
