@@ -32,9 +32,10 @@ build/rtl/swale_cal.vvp: rtl/swale_cal.sv
 test: all
 	python3 -m unittest discover -s tests
 
-# one calibration at tt: the offset before and after
+# one calibration at tt from the operating point, with no supply ramp: the
+# offset before and after
 calibrate: all
-	signoff sim signoff/swale_quad.toml cal --corner tt --samples 0
+	signoff sim signoff/swale_quad.toml cal --corner tt --samples 0 --at ramp_us=0 --at rst_us=20
 
 signoff: all
 	signoff run -j $(JOBS) signoff/swale_quad.toml
@@ -93,10 +94,12 @@ layout: build/gds/ota_core.gds $(LEAVES:%=build/gds/%.gds)
 rules: layout
 	for cell in ota_core $(LEAVES); do python3 layout/kit_rules.py build/gds/$$cell.gds || exit 1; done
 
-# the committed pictures: the drawn core, and the datasheet's curves from the
-# run folders of the last signoff run of swale_quad
+# the committed pictures: the drawn core, a sheet of the other drawn leaves,
+# and the datasheet's curves from the run folders of the last signoff run of
+# swale_quad
 plots: layout
 	python3 layout/plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
+	python3 layout/plot.py $(LEAVES:%=build/gds/%.gds) doc/plots/leaves_layout.png
 	python3 doc/plot_datasheet.py build/signoff/swale_quad doc/plots
 
 # the calibration logic to a routed layout; prints violations and the worst slacks

@@ -35,10 +35,10 @@ rreset reset_source rst_n 50
 .model from_logic dac_bridge out_low=0 out_high={vddd}
 abridge_in [clk rst_n ready decision] [clk_d rst_n_d ready_d decision_d] into_logic
 alogic [clk_d rst_n_d ready_d decision_d]
-+ [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d reset_d strobe_d done_d limit_d]
++ [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d reset_d strobe_d done_d limit_d]
 + cal_logic
-abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d reset_d strobe_d done_d limit_d]
-+ [trim5 trim4 trim3 trim2 trim1 trim0 round short reset strobe done limit] from_logic
+abridge_out [trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d round_d short_d reset_d strobe_d done_d limit_d]
++ [trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 round short reset strobe done limit] from_logic
 cdone done 0 5f
 climit limit 0 5f
 
@@ -62,7 +62,7 @@ aend [end_d] [run_end] end_source
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save outp outn vstep run_end clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 i(vavdd)
+save outp outn vstep run_end clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 i(vavdd)
 + xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e
 + xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
 * a ramp stopped with a timestep too small at the reference's start-up edge
@@ -81,7 +81,7 @@ let vbc_ring_b = xdut.xbody.bn - xdut.xbody.xcore.cn
 let vce_ref_q1 = xdut.xbody.xref.vb
 let vce_ref_q2 = xdut.xbody.xref.c2 - xdut.xbody.xref.e2
 let vbc_ref_q2 = xdut.xbody.xref.vb - xdut.xbody.xref.c2
-wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 idd
+wrdata cal_trace.txt outp outn vstep clk rst_n ready done reset round trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 idd
 + vce_ring_a vce_ring_b vbc_ring_a vbc_ring_b vce_ref_q1 vce_ref_q2 vbc_ref_q2
 .endc
 .end

@@ -1,7 +1,7 @@
 swale_quad common-mode loop gain
 
 .param vdd=3.3 vddd=1.2
-.param code=32 round_on=0 short_on=0 reset_on=0 strobe_on=0
+.param code=128 round_on=0 short_on=0 reset_on=0 strobe_on=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
@@ -13,7 +13,7 @@ vstep vstep 0 0
 * loop opened at the core's sense pins, with a common-mode series injection;
 * the sense gates load the injection far less than the 5 pF on each output
 xdut avdd 0 dvdd inp inn vref outp outn sense_p sense_n
-+ trim0 trim1 trim2 trim3 trim4 trim5 round short reset strobe decision ready swale_quad_open
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 round short reset strobe decision ready swale_quad_open
 vinject_p sense_p outp dc 0 ac 1
 vinject_n sense_n outn dc 0 ac 1
 

@@ -1,5 +1,5 @@
 * ota_core alone with the bridge, the reference's bias sinks, the trim DAC's
-* current at code 32 and 5 pF on each output
+* current at code 128 and 5 pF on each output
 
 * bridge at half supply through its source resistance
 ebridge_cm bridge_cm 0 avdd 0 0.5
@@ -14,9 +14,9 @@ rvref vref_source vref 1k noisy=0
 bbias_fc ibias_fc 0 i=1u*(temper+273.15)/300.15
 bbias_cm ibias_cm 0 i=1u*(temper+273.15)/300.15
 
-* the trim DAC's 32 units into each folding node at code 32
-bdac_p 0 fp i=32*12.5n*(temper+273.15)/300.15
-bdac_n 0 fn i=32*12.5n*(temper+273.15)/300.15
+* the trim DAC's 128 units into each folding node at code 128
+bdac_p 0 fp i=128*6.25n*(temper+273.15)/300.15
+bdac_n 0 fn i=128*6.25n*(temper+273.15)/300.15
 
 xcore bp bn outp outn outp outn vref fp fn ibias_fc ibias_cm avdd 0 ota_core
 cload_p outp 0 5p

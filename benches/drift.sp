@@ -1,7 +1,7 @@
 swale_quad offset drift after a 27 C trim
 
 .param vdd=3.3 vddd=1.2
-.param code=32 round_on=1 short_on=1 reset_on=0 strobe_on=0 servo_gain=0
+.param code=128 round_on=1 short_on=1 reset_on=0 strobe_on=0 servo_gain=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
@@ -19,7 +19,7 @@ option temp=27
 
 * trim search by operating points, inputs shorted, rounding unit on
 let code = 0
-let weight = 32
+let weight = 128
 while weight > 0.5
   let trial = code + weight
   alterparam code = $&trial

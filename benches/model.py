@@ -116,7 +116,7 @@ def report(parameters, open_loop, temp_c):
     ugbw = swale.unity_gain_frequency(gm, ro, c_total, f2)
     error = 100 * (ugbw - open_loop["transistor_ugbw_hz"]) / open_loop["transistor_ugbw_hz"]
     noise_current = swale.load_current_noise(open_loop["en_v"], gm, temp_c)
-    step = abs(open_loop["hold_code33_v"] - open_loop["hold_code32_v"])
+    step = abs(open_loop["hold_code129_v"] - open_loop["hold_code128_v"])
     return {
         "gm_us": gm * 1e6,
         "ro_gohm": ro * 1e-9,
@@ -145,7 +145,7 @@ def main():
         parser.error("give --folder and --temp, or run under signoff")
     try:
         open_loop = echoed(run_deck("open_loop", arguments.folder),
-                           ["transistor_ugbw_hz", "ro_ohm", "c_total_f", "en_v", "hold_code32_v", "hold_code33_v"])
+                           ["transistor_ugbw_hz", "ro_ohm", "c_total_f", "en_v", "hold_code128_v", "hold_code129_v"])
         run_deck("transconductance", arguments.folder)
         rows = read_transconductance(os.path.join(arguments.folder, "transconductance.txt"))
         figures = report(fit(open_loop, rows), open_loop, arguments.temp)

@@ -1,7 +1,7 @@
 swale_quad junctions at the largest allowed input
 
 .param vdd=3.3 vddd=1.2
-.param code=32 round_on=0 short_on=0 reset_on=0 strobe_on=0
+.param code=128 round_on=0 short_on=0 reset_on=0 strobe_on=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}

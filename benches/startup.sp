@@ -2,7 +2,7 @@ swale_quad reference start-up through the supply ramp
 
 .param vdd=3.3 vddd=1.2 ramp_us=1
 .csparam t_stop={(ramp_us + 40) * 1u}
-.param code=32 round_on=1 short_on=1 reset_on=1 strobe_on=0
+.param code=128 round_on=1 short_on=1 reset_on=1 strobe_on=0
 * a tighter truncation tolerance, because the default stopped with a timestep
 * too small at the reference's start-up edge and at the release of hold
 .options method=gear reltol=1e-4 trtol=1

@@ -19,7 +19,7 @@ def turn_unit(source, target, unit):
     stay where the buses meet them.
     """
     layout = stress.open_layout(source)
-    ring = stress.ring_cell(layout)
+    ring = stress.ring_cell(layout, stress.RING_CELL)
     window = stress.emitter_window(layout, layout.cell(stress.UNIT_CELL))
     centre = db.DVector(unit.x, unit.y)
 
@@ -54,18 +54,19 @@ def turn_unit(source, target, unit):
 
 
 def misturned(path, folder, pi_d, field=stress.die_stress):
-    """The worst offset over the rings with one unit turned the wrong way: (offset, unit, direction)."""
+    """The worst offset over the rings with one unit turned the wrong way in the
+    ring cell, each read as placed: (offset, unit, direction)."""
     worst = None
-    for unit in stress.read_ring(path):
+    for unit in stress.read_ring(path, stress.RING_CELL):
         if unit.side not in stress.SIDE_NETS:
             continue
         copy = os.path.join(folder, f"misturned_{unit.name}.gds")
         turn_unit(path, copy, unit)
-        units = stress.read_ring(copy)
-        turned = [other for other in units if (other.x, other.y) == (unit.x, unit.y)]
+        drawn = stress.read_ring(copy, stress.RING_CELL)
+        turned = [other for other in drawn if (other.x, other.y) == (unit.x, unit.y)]
         if len(turned) != 1 or turned[0].turn == unit.turn:
             raise stress.RingError(f"{copy}: the reader does not find {unit.name} turned")
-        offset, angle = stress.worst_offset(units, pi_d, field)
+        offset, angle = stress.worst_offset(stress.read_placed_ring(copy), pi_d, field)
         if worst is None or abs(offset) > abs(worst[0]):
             worst = (offset, unit.name, angle)
     return worst
@@ -73,11 +74,11 @@ def misturned(path, folder, pi_d, field=stress.die_stress):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: python3 benches/stress.py RING.gds")
+        print("usage: python3 benches/stress.py LAYOUT.gds")
         return 2
     path = arguments[0]
     try:
-        units = stress.read_ring(path)
+        units = stress.read_placed_ring(path)
         for unit in units:
             if unit.side in stress.SIDE_NETS:
                 print(f"unit {unit.name} at ({unit.x:.3f}, {unit.y:.3f}) um, {unit.turn} deg, "

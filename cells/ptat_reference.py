@@ -88,7 +88,7 @@ mos('pmos', 'MP3', 1000, -1000, 'p3', 'pg', 'avdd', 'avdd', '1.6u', '4u', 2, 'tw
 mos('pmos', 'MP3C', 1000, -800, 'nc', 'pc', 'p3', 'avdd', '1.6u', '1u', 2)
 mos('nmos', 'MN3C', 1000, -600, 'nc', 'nc', 'ng', 'avss', '1u', '2u')
 mos('nmos', 'MN3', 1000, -200, 'ng', 'ng', 'avss', 'avss', '1u', '8u', 1, 'unit: 0.25 ua, long l for matching')
-for i, (out, mid, w, ng) in enumerate((('ibias_fc', 'xf', '4u', 4), ('ibias_cm', 'xm', '4u', 4), ('ibias_dac', 'xd', '2u', 2))):
+for i, (out, mid, w, ng) in enumerate((('ibias_fc', 'xf', '4u', 4), ('ibias_cm', 'xm', '4u', 4), ('ibias_dac', 'xd', '8u', 8))):
     x = 1200 + 200 * i
     suffix = 'FMD'[i]
     mos('nmos', f'MO{suffix}C', x, -600, out, 'nc', mid, 'avss', w, '2u', ng)

@@ -150,17 +150,17 @@ C {lab_pin.sym} 1380 -200 0 0 {name=l96 lab=ng}
 C {lab_pin.sym} 1420 -170 0 1 {name=l97 lab=avss}
 C {lab_pin.sym} 1420 -200 0 1 {name=l98 lab=avss}
 T {4 units: 1 ua} 1360 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -600 0 0 {name=MODC l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -600 0 0 {name=MODC l=2u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -630 0 1 {name=l99 lab=ibias_dac}
 C {lab_pin.sym} 1580 -600 0 0 {name=l100 lab=nc}
 C {lab_pin.sym} 1620 -570 0 1 {name=l101 lab=xd}
 C {lab_pin.sym} 1620 -600 0 1 {name=l102 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=MOD l=8u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -200 0 0 {name=MOD l=8u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l103 lab=xd}
 C {lab_pin.sym} 1580 -200 0 0 {name=l104 lab=ng}
 C {lab_pin.sym} 1620 -170 0 1 {name=l105 lab=avss}
 C {lab_pin.sym} 1620 -200 0 1 {name=l106 lab=avss}
-T {2 units: 0.5 ua} 1560 -155 0 0 0.2 0.2 {}
+T {8 units: 2 ua} 1560 -155 0 0 0.2 0.2 {}
 T {start-up and supply sense} 2000 -1160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1000 0 0 {name=MSEN l=4u w=3.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -970 0 1 {name=l107 lab=st}

@@ -14,6 +14,7 @@ PI_D_LOW = -10e-11
 RING_DISTANCE_UM = 600.0
 
 UNIT_CELL = "npn13G2"
+RING_CELL = "input_ring"
 EMITTER_WINDOW = (33, 0)
 TERMINAL_TEXT = (63, 0)
 
@@ -166,13 +167,12 @@ def side_of(name, base, collector, emitter):
                     f"{emitter}, which is neither side A, side B nor a dummy")
 
 
-def read_ring(path, cell_name=None):
-    """Every npn13G2 of the ring, as Units, with sides traced from the drawn metal."""
-    layout = open_layout(path)
-    ring = ring_cell(layout, cell_name)
+def ring_units(layout, ring):
+    """Every npn13G2 of the ring cell, as Units in the ring's own frame, with
+    sides traced from the drawn metal."""
     unit_cell = layout.cell(UNIT_CELL)
     if unit_cell is None:
-        raise RingError(f"{path} holds no {UNIT_CELL} cell")
+        raise RingError(f"the layout holds no {UNIT_CELL} cell")
     window = emitter_window(layout, unit_cell)
     terminals = terminal_points(layout, unit_cell)
     nets, probes = connectivity(layout, ring)
@@ -195,6 +195,49 @@ def read_ring(path, cell_name=None):
         if len(members) != 4:
             raise RingError(f"side {side} has {len(members)} units ({', '.join(members) or 'none'}), "
                             f"not four")
+    return units
+
+
+def read_ring(path, cell_name=None):
+    """The ring as drawn in its own cell: the layout's top cell, or the cell named."""
+    layout = open_layout(path)
+    return ring_units(layout, ring_cell(layout, cell_name))
+
+
+def ring_placement(layout, ring):
+    """The ring instance's transformation into the layout's top cell, in um."""
+    top = ring_cell(layout)
+    if top.cell_index() == ring.cell_index():
+        return db.DCplxTrans()
+    found = db.RecursiveInstanceIterator(layout, top)
+    found.targets = [ring.cell_index()]
+    found.all_targets_enabled = False
+    placed = []
+    while not found.at_end():
+        placed.append(found.dtrans() * found.inst_dtrans())
+        found.next()
+    if len(placed) != 1:
+        raise RingError(f"{top.name} places {ring.name} {len(placed)} times, not once")
+    if not placed[0].is_ortho() or placed[0].mag != 1:
+        raise RingError(f"{top.name} places {ring.name} at {placed[0]}, which is no right-angle turn")
+    return placed[0]
+
+
+def read_placed_ring(path, ring_name=RING_CELL):
+    """The ring as it will be made: its units moved and turned with the ring
+    instance into the top cell's frame. A mirror keeps each emitter's axis, and
+    a quarter turn exchanges the axes."""
+    layout = open_layout(path)
+    ring = layout.cell(ring_name)
+    if ring is None:
+        raise RingError(f"{path} holds no {ring_name} cell")
+    trans = ring_placement(layout, ring)
+    quarter = round(trans.angle) % 180 == 90
+    units = []
+    for unit in ring_units(layout, ring):
+        centre = trans * db.DPoint(unit.x, unit.y)
+        turn = 90 - unit.turn if quarter else unit.turn
+        units.append(Unit(unit.name, centre.x, centre.y, turn, unit.side))
     return units
 
 

@@ -4,15 +4,15 @@ offset left after the trim search. Symbols follow the datasheet.
     A(f)  = Gm / (1 + j f/f2) * Ro / (1 + j 2 pi f Ro C),   C = Co + CL
     A0    = Gm Ro
     en^2  = 4 k T / Gm + in^2 / Gm^2
-    Vres  = Vos - s (n - 32),   n = clip(32 + round(Vos / s), 0, 63)
+    Vres  = Vos - s (n - 128),   n = clip(128 + round(Vos / s), 0, 255)
 """
 
 import math
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-CODES = 64
-MIDSCALE = 32
+CODES = 256
+MIDSCALE = 128
 
 
 def thermal_voltage(temp_c):

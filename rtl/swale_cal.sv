@@ -5,7 +5,7 @@ module swale_cal (
     input  logic       rst_n,
     input  logic       ready,
     input  logic       decision,
-    output logic [5:0] trim,
+    output logic [7:0] trim,
     output logic       round,
     output logic       short,
     output logic       reset,
@@ -71,13 +71,13 @@ module swale_cal (
     if (!rst_sync_n) begin
       phase <= WAIT;
       count <= '0;
-      bit_index <= 3'd5;
-      trim <= 6'b100000;
+      bit_index <= 3'd7;
+      trim <= 8'b1000_0000;
     end else if (phase != DONE && !ready_sync) begin
       phase <= WAIT;
       count <= '0;
-      bit_index <= 3'd5;
-      trim <= 6'b100000;
+      bit_index <= 3'd7;
+      trim <= 8'b1000_0000;
     end else if (phase == WAIT || phase == RESET || phase == INTEGRATE) begin
       if (count == last_count) begin
         case (phase)
@@ -109,7 +109,7 @@ module swale_cal (
     reset = (phase == WAIT) || (phase == RESET);
     strobe = (phase == STROBE);
     done = (phase == DONE);
-    limit = (phase == DONE) && ((trim == 6'd0) || (trim == 6'd63));
+    limit = (phase == DONE) && ((trim == 8'd0) || (trim == 8'd255));
   end
 
 endmodule

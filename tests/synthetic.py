@@ -13,10 +13,10 @@ def square(time, period, start=0.0):
 def search(pretrim_v, unit_v):
     """Trial codes and the held code of the search on an offset, rounding unit on."""
     codes, code = [], 0
-    for bit in range(5, -1, -1):
+    for bit in range(7, -1, -1):
         trial = code | (1 << bit)
         codes.append(trial)
-        if pretrim_v - unit_v * (2 * trial - 65) > 0:
+        if pretrim_v - unit_v * (2 * trial - 257) > 0:
             code = trial
     return codes, code
 
@@ -27,7 +27,7 @@ def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, unit_v=125e-6, gain_per_s=18.7e
     t_rst = 20e-6
     t_ready = 15e-6
     first_release = t_rst + 18 * CLOCK_S
-    releases = [first_release + k * 19 * CLOCK_S for k in range(6)]
+    releases = [first_release + k * 19 * CLOCK_S for k in range(8)]
     t_done = releases[-1] + 17 * CLOCK_S
     t_step = t_done + 16e-6
     t_end = t_step + 12e-6
@@ -36,7 +36,7 @@ def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, unit_v=125e-6, gain_per_s=18.7e
 
     columns = {name: [] for name in (
         "time", "outp", "outn", "vstep", "clk", "rst_n", "ready", "done", "reset", "round", "idd",
-        "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "vce_ring_a", "vce_ring_b",
+        "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6", "trim7", "vce_ring_a", "vce_ring_b",
         "vbc_ring_a", "vbc_ring_b")}
     count = int(round(t_end / dt))
     for index in range(count + 1):
@@ -56,14 +56,14 @@ def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, unit_v=125e-6, gain_per_s=18.7e
         if t >= t_done:
             code = held
         elif trial is None:
-            code = 32
+            code = 128
         else:
             code = trials[trial]
 
         if in_reset:
             vdiff = 0.0
         elif t < t_done:
-            seen = pretrim_v - unit_v * (2 * code - 65)
+            seen = pretrim_v - unit_v * (2 * code - 257)
             vdiff = max(-1.5, min(1.5, gain_per_s * seen * (t - releases[trial])))
         elif t < t_step:
             vdiff = 0.02 + gain_per_s * offset_v * (t - t_done)
@@ -75,7 +75,7 @@ def cal_trace(offset_v=150e-6, pretrim_v=2.3e-3, unit_v=125e-6, gain_per_s=18.7e
         columns["outp"].append(1.2 + vdiff / 2)
         columns["outn"].append(1.2 - vdiff / 2)
         columns["idd"].append(25e-6)
-        for bit in range(6):
+        for bit in range(8):
             columns[f"trim{bit}"].append(LOGIC_V if (code >> bit) & 1 else 0.0)
         peak = 1.0 if abs(t - 5e-6) < dt / 2 else 0.0
         columns["vce_ring_a"].append(vce[0] + 0.5 * peak)

@@ -32,11 +32,12 @@ class KnownAnswer(unittest.TestCase):
 
     def test_rounding_unit_is_taken_out_of_the_pretrim(self):
         # the first trial sees the offset plus one unit, because round puts it into fn
-        for unit in (125e-6, 170e-6):
+        for unit in (62e-6, 87e-6):
             with self.subTest(unit=unit):
                 result = figures(pretrim_v=-0.6e-3, unit_v=unit)
                 self.assertAlmostEqual(result["half_step_uv"], unit * 1e6, delta=unit * 1e4)
                 self.assertAlmostEqual(result["pretrim_signed_uv"], -600, delta=6)
+                self.assertAlmostEqual(result["range_uv"], 254 * unit * 1e6, delta=254 * unit * 1e4)
 
     def test_twice_the_pretrim_reads_twice(self):
         small = figures(pretrim_v=0.8e-3)["pretrim_uv"]
@@ -55,8 +56,8 @@ class KnownAnswer(unittest.TestCase):
 
     def test_counts_code_and_resets(self):
         result = figures(pretrim_v=10.3 * 125e-6, unit_v=125e-6)
-        self.assertEqual(result["code"], 37)
-        self.assertEqual(result["cycles"], 18 + 5 * 19 + 17 + 1)
+        self.assertEqual(result["code"], 133)
+        self.assertEqual(result["cycles"], 18 + 7 * 19 + 17 + 1)
         self.assertAlmostEqual(result["cm_reset_min_v"], 1.2, delta=1e-6)
         self.assertAlmostEqual(result["idd_ua"], 25, delta=1e-6)
 

@@ -7,7 +7,7 @@ import tempfile
 import unittest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-GENERATED = ["input_ring", "comparator", "ptat_reference"]
+GENERATED = ["input_ring", "comparator", "ptat_reference", "trim_dac"]
 
 
 class Generated(unittest.TestCase):

@@ -66,17 +66,17 @@ class Noise(unittest.TestCase):
 class Residual(unittest.TestCase):
     def test_nearest_code_both_signs(self):
         step = 250e-6
-        self.assertEqual(swale.trim_code(0.3 * step, step), 32)
-        self.assertEqual(swale.trim_code(0.6 * step, step), 33)
-        self.assertEqual(swale.trim_code(-0.6 * step, step), 31)
+        self.assertEqual(swale.trim_code(0.3 * step, step), 128)
+        self.assertEqual(swale.trim_code(0.6 * step, step), 129)
+        self.assertEqual(swale.trim_code(-0.6 * step, step), 127)
         self.assertAlmostEqual(swale.residual(0.6 * step, step) / step, -0.4, places=9)
         self.assertAlmostEqual(swale.residual(-0.6 * step, step) / step, 0.4, places=9)
 
     def test_range_ends(self):
         step = 250e-6
-        self.assertEqual(swale.trim_code(40 * step, step), 63)
-        self.assertEqual(swale.trim_code(-40 * step, step), 0)
-        self.assertAlmostEqual(swale.residual(40 * step, step) / step, 9, places=9)
+        self.assertEqual(swale.trim_code(140 * step, step), 255)
+        self.assertEqual(swale.trim_code(-140 * step, step), 0)
+        self.assertAlmostEqual(swale.residual(140 * step, step) / step, 13, places=9)
         self.assertAlmostEqual(swale.residual_bound(step), 125e-6, places=12)
 
 
@@ -84,7 +84,7 @@ class Bench(unittest.TestCase):
     def setUp(self):
         self.bench = bench_module()
         self.open_loop = {"ro_ohm": 1e9, "c_total_f": 5.1e-12, "en_v": 25e-9,
-                          "hold_code32_v": 0.0, "hold_code33_v": 250e-6}
+                          "hold_code128_v": 0.0, "hold_code129_v": 250e-6}
         self.parameters = {"gm": 100e-6, "ro": 1e9, "c_out": 0.1e-12, "f2": math.inf}
 
     def test_error_is_a_magnitude(self):

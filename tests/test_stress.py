@@ -147,6 +147,47 @@ class Misturned(Scratch):
                 self.assertGreater(offset, 0)
 
 
+class Placement(Scratch):
+    def test_ring_turned_in_its_parent_reverses_a_misturned_offset(self):
+        ring = self.ring("turned_N", stress_rings.turned(stress_rings.PLAN, "N"))
+        parent = self.path("parent_90.gds")
+        stress_rings.place_ring(ring, parent, 90)
+        alone = stress.ring_offset(stress.read_placed_ring(ring), PI_D, centre_um=(600.0, 0.0))
+        placed = stress.ring_offset(stress.read_placed_ring(parent), PI_D, centre_um=(600.0, 0.0))
+        self.assertGreater(abs(alone), 100e-6)
+        self.assertEqual(math.copysign(1, placed), -math.copysign(1, alone))
+        self.assertAlmostEqual(placed / alone, -1.0, delta=0.05)
+
+    def test_units_sit_where_the_parent_puts_them(self):
+        ring = self.ring("plan")
+        for angle, mirror in ((90, False), (0, True), (270, True)):
+            with self.subTest(angle=angle, mirror=mirror):
+                parent = self.path(f"parent_{angle}_{int(mirror)}.gds")
+                stress_rings.place_ring(ring, parent, angle, mirror, 140.0, -60.0)
+                placed = {unit.name: unit for unit in stress.read_placed_ring(parent)}
+                trans = stress.db.DCplxTrans(1, angle, mirror, 140.0, -60.0)
+                for unit in stress.read_ring(ring):
+                    where = trans * stress.db.DPoint(unit.x, unit.y)
+                    found = placed[unit.name]
+                    self.assertAlmostEqual(found.x, where.x, places=3)
+                    self.assertAlmostEqual(found.y, where.y, places=3)
+                    self.assertEqual(found.turn, 90 - unit.turn if angle % 180 == 90 else unit.turn)
+                    self.assertEqual(found.side, unit.side)
+                self.assertLess(abs(stress.worst_offset(list(placed.values()), PI_D)[0]), 1e-12)
+
+    def test_ring_placed_twice_fails(self):
+        parent = self.path("parent_twice.gds")
+        stress_rings.place_ring(self.ring("plan"), parent, 0)
+        layout = stress.db.Layout()
+        layout.read(parent)
+        top = layout.cell("ota_core")
+        top.insert(stress.db.DCellInstArray(layout.cell("input_ring").cell_index(),
+                                            stress.db.DCplxTrans(1, 0, False, -200.0, 0.0)))
+        layout.write(parent)
+        with self.assertRaisesRegex(stress.RingError, "2 times"):
+            stress.read_placed_ring(parent)
+
+
 class Worst(Scratch):
     def test_largest_magnitude_wins_in_both_orders(self):
         units = stress.read_ring(self.ring("turned", stress_rings.turned(stress_rings.PLAN, "N")))
@@ -225,6 +266,16 @@ class DrawnRing(unittest.TestCase):
         self.assertEqual(found, {f"Q{name}": (10.0 * column, 10.0 * row, turn, side)
                                  for name, column, row, side, turn in stress_rings.ring_plan()})
         self.assertEqual(sum(unit.side == stress.DUMMY for unit in units), 17)
+
+    def test_ring_as_placed_in_the_core(self):
+        core = os.path.join(ROOT, "build", "gds", "ota_core.gds")
+        if not os.path.isfile(core):
+            raise AssertionError(f"no {core}: run make first")
+        placed = stress.read_placed_ring(core)
+        alone = {unit.name: unit for unit in stress.read_ring(drawn_ring())}
+        self.assertEqual(sorted(unit.name for unit in placed), sorted(alone))
+        self.assertEqual(sum(unit.side in stress.SIDE_NETS for unit in placed), 8)
+        self.assertLess(abs(stress.worst_offset(placed, PI_D)[0]), 1e-12)
 
     def test_bench_figures(self):
         result, figures = run_bench(drawn_ring())

@@ -3,7 +3,7 @@
 module analog_model (
     input  logic               clk,
     input  logic signed [15:0] offset_eighths,
-    input  logic        [ 5:0] trim,
+    input  logic        [ 7:0] trim,
     input  logic               round,
     input  logic               reset,
     input  logic               strobe,
@@ -20,7 +20,7 @@ module analog_model (
   // set bits steer into fp; clear bits, the fixed unit and the rounding unit into fn
   always_comb begin
     fp_units = int'(trim);
-    fn_units = 63 - int'(trim) + 1 + int'(round);
+    fn_units = 255 - int'(trim) + 1 + int'(round);
   end
 
   // outputs integrate the offset less the correction

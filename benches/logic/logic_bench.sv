@@ -10,7 +10,7 @@ module logic_bench;
   localparam int HoldCycles = 24;
   localparam int Eighths = 8;
   localparam int StepEighths = 2 * Eighths;
-  localparam int SweepSteps = 34;
+  localparam int SweepSteps = 130;
   localparam int ReportLimit = 20;
 
   logic clk = 1'b0;
@@ -21,9 +21,9 @@ module logic_bench;
   logic forced_decision = 1'b0;
   logic signed [15:0] offset_eighths = '0;
 
-  logic [5:0] trim;
+  logic [7:0] trim;
   logic round, short, reset, strobe, done, limit;
-  logic [11:0] outputs;
+  logic [13:0] outputs;
 
   int checks = 0;
   int failures = 0;
@@ -55,12 +55,12 @@ module logic_bench;
 
   function automatic int distance(input int code);
     int gap;
-    gap = Eighths * (2 * code - 64) - offset_eighths;
+    gap = Eighths * (2 * code - 256) - offset_eighths;
     return gap < 0 ? -gap : gap;
   endfunction
 
   function automatic bit nearest(input int code);
-    for (int other = 0; other < 64; other++) if (distance(other) < distance(code)) return 1'b0;
+    for (int other = 0; other < 256; other++) if (distance(other) < distance(code)) return 1'b0;
     return 1'b1;
   endfunction
 
@@ -103,14 +103,14 @@ module logic_bench;
     code = trim;
     check(!$isunknown(outputs), "unknown output at done");
     check(nearest(code), "held code is not the nearest");
-    check(limit == (code == 0 || code == 63), "limit disagrees with the code");
+    check(limit == (code == 0 || code == 255), "limit disagrees with the code");
     check(!round && !short, "round or short still on at done");
     check(!reset && !strobe, "reset or strobe on at done");
   endtask
 
   // the code and flags hold through further decisions and ready changes
   task automatic hold;
-    logic [5:0] code;
+    logic [7:0] code;
     logic flag;
     code = trim;
     flag = limit;
@@ -144,13 +144,13 @@ module logic_bench;
     run = 0;
     for (int offset = -SweepSteps * StepEighths; offset <= SweepSteps * StepEighths;
          offset += 4) begin
-      fall = 1 + (run * 37) % 128;
+      fall = 1 + (run * 37) % 184;
       run++;
       start(offset, 1);
       repeat (fall) @(negedge clk);
       ready = 1'b0;
       repeat (SyncCycles + 1) after_edge();
-      check(reset && round && short && !strobe && !done && trim == 6'd32,
+      check(reset && round && short && !strobe && !done && trim == 8'd128,
             "search not back in the wait after ready fell");
       @(negedge clk);
       ready = 1'b1;

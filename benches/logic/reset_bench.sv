@@ -20,9 +20,9 @@ module reset_case #(
   logic decision;
   logic signed [15:0] offset_eighths;
 
-  logic [5:0] trim;
+  logic [7:0] trim;
   logic round, short, reset, strobe, done, limit;
-  logic [11:0] outputs;
+  logic [13:0] outputs;
   bit armed = 1'b0;
 
   initial begin

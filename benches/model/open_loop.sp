@@ -4,7 +4,7 @@ swale_quad open loop, output impedance, noise and trim step for the model
 .include cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param code=32 round_on=0 short_on=0 reset_on=0 strobe_on=0
+.param code=128 round_on=0 short_on=0 reset_on=0 strobe_on=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
@@ -25,8 +25,8 @@ iout_n 0 outn dc 0 ac 0
 .control
 set num_threads=1
 op
-let hold_code32_v = v(vhold)
-echo "hold_code32_v = $&hold_code32_v"
+let hold_code128_v = v(vhold)
+echo "hold_code128_v = $&hold_code128_v"
 
 * transistor loop gain
 ac dec 20 1 1g
@@ -64,10 +64,10 @@ let en_v = inoise_spectrum
 echo "en_v = $&en_v"
 
 * one code step at the input, from the servo's hold voltage
-alterparam code=33
+alterparam code=129
 reset
 op
-let hold_code33_v = v(vhold)
-echo "hold_code33_v = $&hold_code33_v"
+let hold_code129_v = v(vhold)
+echo "hold_code129_v = $&hold_code129_v"
 .endc
 .end

@@ -4,7 +4,7 @@ swale_quad transconductance into shorted outputs for the model
 .include cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param code=32 round_on=0 short_on=0 reset_on=0 strobe_on=0
+.param code=128 round_on=0 short_on=0 reset_on=0 strobe_on=0
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}

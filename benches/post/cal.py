@@ -4,10 +4,11 @@ The offset is taken by ratio: the output slope at zero input (s0) against the
 slope with a known bridge step (s1), so that gm and the load cancel:
 offset = step * s0 / (s1 - s0). The same gm/C scales the slope of each trial
 of the search into the input it saw. Trial k sees the offset less the DAC's
-differential current, offset - unit * (2 code - 64 - round) in units, so a
-straight-line fit over the six trials gives the unit (half a code step at the
+differential current, offset - unit * (2 code - 256 - round) in units, so a
+straight-line fit over the eight trials gives the unit (half a code step at the
 input) and the offset before trim is the first trial's reading with its known
-rounding unit taken out.
+rounding unit taken out. The trim range at the input is the shorter side of
+the DAC's span, codes 128 to 255, in that unit.
 
 Junctions are judged from the first decision on, once the wait after ready
 has let the bias settle, and over the whole run for the ramp figure.
@@ -24,9 +25,11 @@ STEP_SETTLE_S = 2e-6
 MIN_WINDOW_S = 4e-6
 PRETRIM_START_S = 0.5e-6
 PRETRIM_STOP_S = 2.5e-6
-RESETS = 6
-BITS = 6
-MIDSCALE_UNITS = 64
+RESETS = 8
+BITS = 8
+MIDSCALE_UNITS = 256
+# code 128 to 255 is the shorter side of the range, 127 steps of two units
+RANGE_UNITS = 254
 
 
 def differential(trace):
@@ -129,6 +132,7 @@ def figures(trace):
         "pretrim_uv": abs(pretrim) * 1e6,
         "pretrim_signed_uv": pretrim * 1e6,
         "half_step_uv": unit * 1e6,
+        "range_uv": RANGE_UNITS * unit * 1e6,
         "cycles": cycles,
         "code": code,
         "idd_ua": mean(trace.window("idd", *zero_window)) * 1e6,

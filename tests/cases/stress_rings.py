@@ -162,3 +162,13 @@ def drop_unit(source, target, name):
         raise ValueError(f"{source} has {len(chosen)} units named {name}")
     chosen[0].delete()
     layout.write(target)
+
+
+def place_ring(source, target, angle, mirror=False, x=140.0, y=-60.0):
+    """Copies a ring into a parent cell, placed turned by angle degrees (and mirrored) at x, y."""
+    layout = db.Layout()
+    layout.read(source)
+    ring = layout.cell("input_ring")
+    parent = layout.create_cell("ota_core")
+    parent.insert(db.DCellInstArray(ring.cell_index(), db.DCplxTrans(1, angle, mirror, x, y)))
+    layout.write(target)
