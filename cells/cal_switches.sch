@@ -81,10 +81,3 @@ C {lab_pin.sym} 1720 -590 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 1680 -560 0 0 {name=l46 lab=resetb}
 C {lab_pin.sym} 1720 -530 0 1 {name=l47 lab=outn}
 C {lab_pin.sym} 1720 -560 0 1 {name=l48 lab=avdd}
-C {sg13g2_pr/cap_cpara.sym} 1400 -240 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -270 0 1 {name=l49 lab=bp}
-C {lab_pin.sym} 1400 -210 0 1 {name=l50 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1550 -240 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1550 -270 0 1 {name=l51 lab=bn}
-C {lab_pin.sym} 1550 -210 0 1 {name=l52 lab=avss}
-T {estimated wire: base nets into the ring} 1360 -180 0 0 0.2 0.2 {}
