@@ -33,6 +33,8 @@ proc via {x y from to} {
 # a device from the kit's generator with its diffusion edge on the channel
 # side at y: pmos above the channel with the gate contact on top, nmos below
 # with the gate contact underneath; flip puts the drain on the right
+# (the generator's origin sits 0.095 um off the diffusion's centre, toward
+# the gate contact)
 proc mos {name type w l xc edge flip} {
     global devices
     set turn [expr {$type eq "pmos" ? 1 : -1}]

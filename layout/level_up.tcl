@@ -33,6 +33,8 @@ proc via {x y from to} {
 # a device from the kit's generator with its diffusion edge on the channel
 # side at y: pmos above the channel with the gate contact on top, nmos below
 # with the gate contact underneath; flip puts the drain on the right
+# (the generator's origin sits 0.095 um off the diffusion's centre, toward
+# the gate contact)
 proc mos {name type w l xc edge flip} {
     global devices
     set turn [expr {$type eq "pmos" ? 1 : -1}]
@@ -156,6 +158,7 @@ foreach {name level} [list MPI $g_setb MP1 $g_set MP2 $g_setb MPO $g_setb \
         MNI $e_in MN1 $e_in MN2 $e_inb MNO $e_setb] {
     hook $name g $level
 }
+# in shares the lower gate level with setb, left of the latch
 track $g_setb $x_in $x_inv
 track $e_in $x_in [terminal_x MN1 g]
 spine $x_in [list $e_in $g_setb]
