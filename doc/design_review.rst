@@ -265,3 +265,98 @@ Review of the first circuit
      - None to the sampling, since the locked rows run 20 seeds at every
        corner. CI uses every core.
      - CI wall and CPU time in the README
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The design after the drawn core, the model, the logic's flow and the
+datasheet was reviewed by reading its netlists, layout scripts, stress reader,
+model, benches and a fresh CI run, and the plan of the 8-bit trim and the
+drawn leaves was read by hand. Each finding below is set against the circuit
+that is now built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 6-bit range is 32 steps of 201, 259 and 348 uV a side, 3.3 times
+       the 20-seed sigma of the offset before trim (1.98, 2.54 and 3.40 mV),
+       so about one part in a thousand ends at a range limit above 400 uV.
+     - Serious
+     - trim_dac has 8 bits of a 6.25 nA unit, half the old one, so the range
+       is 128 steps a side. The logic searches 8 bits from code 128, and
+       limit is set on code 0 and 255.
+     - rows trim_range_slow_cold, trim_range_tt and trim_range_fast_hot (the
+       shorter half of the range at the input, at least six times each
+       corner's 6-bit sigma), offset_after_cal_8bit (130 uV over every corner
+       and seed), pretrim_sigma (printed)
+   * - D2
+     - signoff's table says "met on the schematic" for rows that simulate
+       ota_core extracted.
+     - Moderate
+     - The README's results section says which cells every row simulates
+       extracted, and that the netlist of each in the run folder begins
+       "extracted by Magic".
+     - the README's results section
+   * - D3
+     - The stress reader reads input_ring.gds alone, so a ring placed turned
+       or mirrored in ota_core would be read as drawn in its own cell, and a
+       mis-turned unit's sign would be wrong.
+     - Moderate
+     - The reader takes the ring from ota_core.gds and moves and turns its
+       units with the ring instance's transformation. The stress bench and
+       its fault read build/gds/ota_core.gds.
+     - tests of the reader with a ring placed turned by 90 degrees in a
+       parent cell (the mis-turned offset changes sign), turned and
+       mirrored placements, a ring placed twice, and the drawn core
+   * - D4
+     - The datasheet gives the offset before trim as min 2.3, typ 2.9 uV,
+       which reads as microvolts of offset.
+     - Moderate
+     - The datasheet gives the 20-seed sigma and largest value of the offset
+       before trim at each corner, beside the trim range at the input and
+       that range in units of the sigma.
+     - the datasheet's calibration section, from the CI run it names
+   * - D5
+     - The kit cell's device text covers the ring in the layout picture.
+     - Moderate
+     - The plot script drops the texts of every cell below the drawn block.
+     - doc/plots/ota_core_layout.png and doc/plots/leaves_layout.png
+   * - D6
+     - The 8-bit search, the drawn leaves and a separate chopped transient
+       would take CI to about 37 minutes on 8 cores.
+     - Moderate
+     - The units of one bit are fingers of one device in the schematic. The
+       chopped windows are for the chopped mode, which is not built yet.
+       CI's wall and CPU time are measured on every landing.
+     - CI wall and CPU time in the README
+   * - D7
+     - The step from code 127 to 128 moves all 255 units, so its error is
+       16 times a unit's; weak-inversion units of 100 um2 give a 3-sigma
+       mid-scale error near half a step.
+     - Serious
+     - The units run in strong inversion at 1u/100u (Vov 0.13 to 0.25 V).
+       The unit's Vsd at fp is 0.33 V against a saturation voltage of
+       0.14 V at slow_cold (ac bench at slow_cold, operating point).
+     - row dac_midscale_step (0.5 to 1.5 steps, 20 seeds at every corner)
+   * - D8
+     - All 257 units flow at every code, 1.6 uA, which adds 0.4 uA a side to
+       the sinks and the CMFB share.
+     - Moderate
+     - The budget counts 1.6 uA. The CMFB raises cmc by 0.1 V at tt to sink
+       the extra current, and the differential gain falls by about 10 dB
+       (ac bench at tt with half the DAC current: 93.1 dB, with all of it:
+       83.1 dB), still above 70 dB. cm_phase_margin at slow_cold reads 58.3
+       degrees with the 8-bit DAC (signoff sim, cmloop, at 12f0607).
+     - rows dc_gain, cm_phase_margin and cm_error at every corner
+   * - D9
+     - make calibrate runs four transients where the README promises one.
+     - Moderate
+     - The target runs the static transient alone (ramp_us 0, rst_us 20).
+     - the README's command table

@@ -6,7 +6,7 @@ is eight npn13G2 units, four a side, placed as an orthogonal centroid ring so
 that package stress cancels. The pair drives a folded cascode in thick-oxide
 MOS, a continuous-time CMFB holds the outputs at the 1.2 V reference, and a
 self-biased PTAT reference biases every block. At every power-up the
-calibration logic shorts the inputs and sets a 6-bit trim DAC into the folding
+calibration logic shorts the inputs and sets an 8-bit trim DAC into the folding
 nodes by a binary search on a latched comparator, and the code then holds
 until reset. The main figure is the input offset after calibration.
 
@@ -18,7 +18,7 @@ until reset. The main figure is the input offset after calibration.
        │                 + dummies     cascodes, fp/fn  │  5 pF   │ └──┬────────────▲──┘
        │                                  ▲      ▲      │  each   │    │ trim,      │ decision,
        │                         trim_dac ┘      └ cmfb ◄─ vref   │    │ round,     │ ready
-       │                      (6 bit + round)                     │    │ short,     │
+       │                      (8 bit + round)                     │    │ short,     │
  clk, rst_n ─► swale_cal                              comparator ◄┘    │ reset,     │
                                   ▲                                    │ strobe     │
                                   └──── level_up ◄─ sg13g2_buf_1 ◄─────┘            │
@@ -103,12 +103,12 @@ plots matplotlib (`python3 -m pip install matplotlib`).
 
 | Command | Does |
 |---|---|
-| `make calibrate` | builds everything and runs one calibration at tt; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`) |
+| `make calibrate` | builds everything and runs the one static calibration transient at tt, from the operating point with no supply ramp; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`), and took 2 min 25 s on one core here (commit 8d064aa) |
 | `make test` | builds everything and runs the tests of the project's own measurements, the model and the stress reader |
-| `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/ota_core.gds` |
-| `make rules` | prints two of the kit's rules measured on the drawn core (LU.b distance, space beside wide lines); the kit's DRC run by signoff is the gate |
+| `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/ota_core.gds` and a GDS of every other drawn leaf |
+| `make rules` | prints two of the kit's rules measured on every drawn cell (LU.b distance, space beside wide lines); the kit's DRC run by signoff is the gate |
 | `make flow` | takes the calibration logic through the kit's OpenROAD flow and prints its violations and slack |
-| `make plots` | redraws the layout picture, and the datasheet's curves from the last `signoff run` of swale_quad |
+| `make plots` | redraws the layout pictures (the core, and a sheet of the other drawn leaves), and the datasheet's curves from the last `signoff run` of swale_quad |
 | `make crossings` | runs the short benches at the crossing corners of `benches/crossings.toml`, outside CI; the results are in `doc/crossings.md` |
 | `bash .ci/run` | the CI job: builds from source, runs `make test` and `make rules`, prints the open items and runs `signoff run` on each configuration in `signoff/` |
 
@@ -122,25 +122,25 @@ plots matplotlib (`python3 -m pip install matplotlib`).
 | vref | 1.2 V | output common-mode target, also the ready detector's reference |
 | clk, rst_n | dvdd | 500 kHz clock and power-on reset |
 | outp, outn | avdd | outputs, 5 pF each |
-| done, limit, trim[5:0] | dvdd | calibration finished, search ended on code 0 or 63, and the code held |
+| done, limit, trim[7:0] | dvdd | calibration finished, search ended on code 0 or 255, and the code held |
 
 ## Calibration
 
 | Phase | Cycles | Action |
 |---|---|---|
-| reset | while rst_n is low, and 2 more for the reset synchroniser | inputs shorted, outputs reset, rounding unit on, code 32 |
+| reset | while rst_n is low, and 2 more for the reset synchroniser | inputs shorted, outputs reset, rounding unit on, code 128 |
 | wait | 32 after a synchronised ready | as in reset; the wait starts again whenever ready falls before done |
 | each bit, MSB first | 2 + 16 + 1 | trial bit set with the outputs reset, 16 cycles of integration, one strobe; the bit is kept when outp ends above outn |
-| done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 63 |
+| done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 255 |
 
 A code bit steers its current into fp when set, which lowers outp against
 outn, so an output still above after integration means the trial code falls
-short and the bit is kept. A fixed unit into fn balances code 32 with the
+short and the bit is kept. A fixed unit into fn balances code 128 with the
 rounding unit off, so the held levels include zero. The rounding unit adds
 one more unit into fn during the search, half a step, so that the search ends
 on the nearest code. rst_n asserts every flop at once and is released through
 two flops on clk, so it may rise before the clock starts. With the supply up
-at reset the search takes 150 cycles from rst_n, two for the reset
+at reset the search takes 188 cycles from rst_n, two for the reset
 synchroniser and two for the ready synchroniser. The wait after ready is 32
 cycles because a 10 us ramp showed the common-mode loop still recovering at
 the first output reset after a 16-cycle wait.
@@ -154,7 +154,7 @@ the first output reset after a 16-cycle wait.
 | cmfb | `cells/cmfb.sch` | two degenerated differential-difference pairs into an NMOS mirror, whose difference current integrates on cmc with a series RC zero |
 | ota_core | `cells/ota_core.sch` | input_ring, folded_cascode and cmfb, with the CMFB's sense inputs as pins of their own; drawn in `layout/` |
 | ptat_reference | `cells/ptat_reference.py` writes the schematic | 1:8 delta-Vbe core with NMOS collector cascodes, start-up injector, three PTAT current sinks, ready detector |
-| trim_dac | `cells/trim_dac.sch` | 65 PMOS units of 12.5 nA at 27 C: 63 binary-weighted and steered by PMOS pairs, the rounding unit, and a fixed unit into fn |
+| trim_dac | `cells/trim_dac.py` writes the schematic | 257 PMOS units of 6.25 nA at 27 C (1u/100u, strong inversion): 255 binary-weighted and steered by PMOS pairs, the rounding unit and a fixed unit into fn, mirrored from a 2 uA master |
 | comparator | `cells/comparator.py` writes the schematic | StrongARM latch with PMOS inputs, sense inverters and a NAND latch |
 | cal_switches | `cells/cal_switches.sch` | input short (both bases on inn) and output reset |
 | level_up, level_down | `cells/level_up.sch`, `cells/level_down.sch` | dvdd to avdd and back, thick-oxide MOS |
@@ -193,7 +193,7 @@ Every row of `signoff/swale_quad.toml` simulates the core extracted, and
 | `benches/startup.sp` | reference current and settling after ramps of 1 us to 1 ms, injector share, npn13G2 Vce and Vbc |
 | `benches/ready.sp` | the supply at which ready rises and falls on 2 ms ramps, reference and level_down alone |
 | `benches/noise.sp` | input noise at 10 kHz and its six largest contributors |
-| `benches/dac.sp` | trim_dac alone: the unit current, the differential current at code 32 with round off, and the rounding step, in units |
+| `benches/dac.sp` | trim_dac alone: the unit current, the differential current at code 128 with round off, the rounding step in units, and the step from code 127 to 128 in mean steps |
 | `benches/level.sp` | level_up and level_down delays and level_up's swing |
 | `benches/cal.sp` | the whole circuit through calibration: offset after and before trim, the DAC unit at the input, cycles, code, idle current, output common mode at the end of each reset, npn13G2 junctions |
 | `benches/mos_share.sp` | the offset before trim with every npn13G2 at its nominal area |
@@ -210,7 +210,7 @@ The offset after trim is measured by ratio: the output slope at zero input
 against the slope with a 1 mV bridge step, so that gm and the load cancel and
 a dead or railed amplifier gives no figure. The step follows done by 10 us
 and the run ends 12 us later. Each trial of the search is read the same way,
-a straight-line fit over the six trials against their DAC levels gives the
+a straight-line fit over the eight trials against their DAC levels gives the
 unit at the input, and the offset before trim is the first trial's reading
 with its rounding unit taken out. The noise figure is from .noise and does
 not include the bridge's own resistance; ngspice has no periodic noise

@@ -7,7 +7,7 @@ the piezojunction shift that mold stress puts on the units cancels between
 the two sides. A folded cascode in thick-oxide MOS gives the gain, a
 continuous-time CMFB holds the outputs at the 1.2 V reference, and a PTAT
 reference biases every block. At every power-up the calibration logic shorts
-the inputs and sets a 6-bit current trim into the folding nodes by a binary
+the inputs and sets an 8-bit current trim into the folding nodes by a binary
 search on a latched comparator. The offset left after calibration lies within
 half a trim step, and the code holds until the next reset.
 
@@ -25,7 +25,7 @@ calibration logic `swale_cal` (`rtl/swale_cal.sv`).
        │                 + dummies     cascodes, fp/fn  │  5 pF   │ └──┬────────────▲──┘
        │                                  ▲      ▲      │  each   │    │ trim,      │ decision,
        │                         trim_dac ┘      └ cmfb ◄─ vref   │    │ round,     │ ready
-       │                      (6 bit + round)                     │    │ short,     │
+       │                      (8 bit + round)                     │    │ short,     │
  clk, rst_n ─► swale_cal                              comparator ◄┘    │ reset,     │
                                   ▲                                    │ strobe     │
                                   └──── level_up ◄─ sg13g2_buf_1 ◄─────┘            │
@@ -46,10 +46,10 @@ calibration logic `swale_cal` (`rtl/swale_cal.sv`).
 | clk | input | dvdd | 500 kHz calibration clock |
 | rst_n | input | dvdd | reset, low active; asserts at once and is released through two flops on clk |
 | done | output | dvdd | calibration finished, the code is held |
-| limit | output | dvdd | the search ended on code 0 or 63, so the offset may lie outside the trim range |
-| trim[5:0] | output | dvdd | the held code, for test |
+| limit | output | dvdd | the search ended on code 0 or 255, so the offset may lie outside the trim range |
+| trim[7:0] | output | dvdd | the held code, for test |
 
-Between `swale_quad` and `swale_cal` the signals trim[5:0], round, short,
+Between `swale_quad` and `swale_cal` the signals trim[7:0], round, short,
 reset and strobe go from the logic to the analog, and decision and ready come
 back. In a system the two are placed side by side with these nets joined.
 
@@ -107,7 +107,7 @@ seeds of each corner where the row has them. Typ is tt.
 The offset after calibration is the input-referred offset measured by ratio
 after done, the output slope at zero input against the slope with a 1 mV
 bridge step, so that the transconductance and the load cancel. The noise is
-the input-referred density from `.noise` with the logic held at code 32,
+the input-referred density from `.noise` with the logic held at code 128,
 round off, and no clock. ngspice has no periodic noise analysis, so the noise of the
 clocked circuit is an estimate from `.noise`.
 
@@ -127,19 +127,19 @@ unit turns off, the short is released and the code holds until rst_n falls.
 
 | Phase | Cycles | State |
 |---|---|---|
-| reset | while rst_n is low, and 2 more for the synchroniser | inputs shorted, outputs reset, rounding unit on, code 32 |
+| reset | while rst_n is low, and 2 more for the synchroniser | inputs shorted, outputs reset, rounding unit on, code 128 |
 | wait | 32 after ready, which has a two-flop synchroniser of its own | as in reset; the wait starts again whenever ready falls before done |
 | each bit, MSB first | 2 + 16 + 1 | trial bit set, outputs reset, 16 cycles of integration, one strobe |
-| done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 63 |
+| done | until rst_n falls | rounding unit off, short released, done high, limit set on code 0 or 255 |
 
-With the supply already up when rst_n rises, done comes after 150 cycles
-(300 us at 500 kHz). When rst_n rises during a supply ramp, the search
+With the supply already up when rst_n rises, done comes after 188 cycles
+(376 us at 500 kHz). When rst_n rises during a supply ramp, the search
 starts 32 cycles after ready. On a 100 us ramp with rst_n high at 5 us, done
 came 189 cycles after rst_n at tt and 193 at slow_cold, most of them spent
 waiting for the supply. The wait is
 twice the plan's, because a 10 us ramp showed the common-mode loop still
 recovering at the first output reset (design note "Output common mode after a
-fast supply ramp"). A code bit steers its unit into fp when set, and code 32
+fast supply ramp"). A code bit steers its unit into fp when set, and code 128
 with the rounding unit off is balanced by a fixed unit into fn, so the held
 levels include zero. The rounding unit makes the search end on the nearest
 code.
