@@ -12,7 +12,7 @@ PINS = {  # symbol: {pin: (dx, dy)}
 }
 SYM = {'nmos': 'sg13g2_pr/sg13_hv_nmos.sym', 'pmos': 'sg13g2_pr/sg13_hv_pmos.sym',
        'npn': 'sg13g2_pr/npn13G2.sym', 'rppd': 'sg13g2_pr/rppd.sym', 'rhigh': 'sg13g2_pr/rhigh.sym',
-       'cmim': 'sg13g2_pr/cap_cmim.sym', 'cpara': 'sg13g2_pr/cap_cpara.sym'}
+       'cmim': 'sg13g2_pr/cap_cmim.sym'}
 
 lines = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
          'T {written by cells/ptat_reference.py} -900 -1300 0 0 0.25 0.25 {}']
@@ -51,13 +51,6 @@ def cmim(name, x, y, c0, c1, w, l, note=None):
     lines.append(f'C {{{SYM["cmim"]}}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
     lab(x, y - 30, c0, True)
     lab(x, y + 30, c1, True)
-    if note:
-        lines.append(f'T {{{note}}} {x - 40} {y + 45} 0 0 0.2 0.2 {{}}')
-
-def cpara(name, x, y, net, c, note):
-    lines.append(f'C {{{SYM["cpara"]}}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}')
-    lab(x, y - 30, net, True)
-    lab(x, y + 30, 'avss', True)
     if note:
         lines.append(f'T {{{note}}} {x - 40} {y + 45} 0 0 0.2 0.2 {{}}')
 
@@ -125,13 +118,6 @@ cmim('CRB', 3800, -600, 'avdd', 'readyb', '5e-6', '5e-6')
 mos('pmos', 'MI2P', 4000, -1000, 'ready', 'readyb', 'avdd', 'avdd', '1u', '1u')
 mos('nmos', 'MI2N', 4000, -800, 'ready', 'readyb', 'avss', 'avss', '2u', '0.45u', 1, 'wide: ready low at low supply')
 cmim('CRDY', 4000, -600, 'ready', 'avss', '5e-6', '5e-6', 'ready low during fast ramps')
-
-lines.append('T {estimated wire loads} 0 40 0 0 0.4 0.4 {}')
-for i, (net, c, note) in enumerate((('pg', '20f', 'pmos gates across the mirror row'), ('pc', '10f', None),
-                                    ('nb', '10f', None), ('vb', '20f', 'bases around the npn array'),
-                                    ('c2', '15f', None), ('e2', '10f', None), ('ng', '20f', 'gates to every output'),
-                                    ('nc', '20f', None), ('st', '10f', 'divider head'), ('t', '10f', None))):
-    cpara(f'CW{i + 1}', 200 * i, 200, net, c, note)
 
 path = sys.argv[1] if len(sys.argv) > 1 else 'cells/ptat_reference.sch'
 with open(path, 'w') as handle:

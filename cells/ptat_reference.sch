@@ -300,38 +300,3 @@ C {sg13g2_pr/cap_cmim.sym} 4000 -600 0 0 {name=CRDY model=cap_cmim w=5e-6 l=5e-6
 C {lab_pin.sym} 4000 -630 0 1 {name=l201 lab=ready}
 C {lab_pin.sym} 4000 -570 0 1 {name=l202 lab=avss}
 T {ready low during fast ramps} 3960 -555 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 40 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 170 0 1 {name=l203 lab=pg}
-C {lab_pin.sym} 0 230 0 1 {name=l204 lab=avss}
-T {pmos gates across the mirror row} -40 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 170 0 1 {name=l205 lab=pc}
-C {lab_pin.sym} 200 230 0 1 {name=l206 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 170 0 1 {name=l207 lab=nb}
-C {lab_pin.sym} 400 230 0 1 {name=l208 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 170 0 1 {name=l209 lab=vb}
-C {lab_pin.sym} 600 230 0 1 {name=l210 lab=avss}
-T {bases around the npn array} 560 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CW5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 1 {name=l211 lab=c2}
-C {lab_pin.sym} 800 230 0 1 {name=l212 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l213 lab=e2}
-C {lab_pin.sym} 1000 230 0 1 {name=l214 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 1 {name=l215 lab=ng}
-C {lab_pin.sym} 1200 230 0 1 {name=l216 lab=avss}
-T {gates to every output} 1160 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 1 {name=l217 lab=nc}
-C {lab_pin.sym} 1400 230 0 1 {name=l218 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 1 {name=l219 lab=st}
-C {lab_pin.sym} 1600 230 0 1 {name=l220 lab=avss}
-T {divider head} 1560 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 1 {name=l221 lab=t}
-C {lab_pin.sym} 1800 230 0 1 {name=l222 lab=avss}
