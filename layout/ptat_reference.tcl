@@ -469,7 +469,7 @@ foreach net $spine_nets {
     set low [tcl::mathfunc::min {*}$spine_reach($net)]
     rect metal5 [expr {$sx - 0.2}] $low [expr {$sx + 0.2}] $block_top
     box [um [expr {$sx - 0.2}]] [um [expr {$block_top - 1.0}]] [um [expr {$sx + 0.2}]] [um $block_top]
-    if {$net in $ports || $net in {vb c2 e2}} {
+    if {$net in $ports || $net in {vb c2 e2 st nb}} {
         label $net c metal5
         if {$net in $ports} {
             port make

@@ -1,6 +1,6 @@
 * ptat_reference supply ramp, start-up, bias outputs and ready
 .param vdd=3.3
-.param ramp_us=1
+.param ramp_us=10
 .param tstop={ramp_us*1u + 60u}
 .param tmax={min(ramp_us*5n, 100n)}
 
@@ -29,10 +29,17 @@ XLDAC dac_load dac_load avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 XLDP ready_load ready avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XLDN ready_load ready 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
+* injector replica: a copy of MINJ held at the cell's own gate and drain
+* voltages by sensing sources, because device probes inside the extracted
+* cell do not survive its renumbering
+EINJG inj_gate 0 xdut.st 0 1
+EINJD inj_drain 0 xdut.nb 0 1
+XINJ inj_drain inj_gate avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+
 .options method=gear reltol=1e-4
 .tran 1n {tstop} 0 {tmax}
 .save v(avdd) v(ready) v(xdut.vb) v(xdut.c2) v(xdut.e2) i(vdd) i(vmfc) i(vmcm) i(vmdac)
-.save @n.xdut.xmp2.nsg13_hv_pmos[ids] @n.xdut.xminj.nsg13_hv_pmos[ids]
+.save @q.xdut.xq1.qnpn13g2[ie] @n.xinj.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
@@ -42,8 +49,9 @@ let vfinal = v(avdd)[last]
 let v90 = 0.9*vfinal
 let vhalf = 0.5*vfinal
 
-* core branch current and settling
-let iref = @n.xdut.xmp2.nsg13_hv_pmos[ids]
+* core branch current, read at the emitter of Q1, which keeps its name after
+* extraction; it is the MP2 current less the Q2 base currents (below 1 %)
+let iref = abs(@q.xdut.xq1.qnpn13g2[ie])
 let ifinal = iref[last]
 let deviation = abs(iref - ifinal)/ifinal
 let t90 = 0
@@ -91,7 +99,7 @@ end
 
 let iref_ua = ifinal*1e6
 let settle_us = settle*1e6
-let inject_na = abs(@n.xdut.xminj.nsg13_hv_pmos[ids][last])*1e9
+let inject_na = abs(@n.xinj.nsg13_hv_pmos[ids][last])*1e9
 let ifc_ua = i(vmfc)[last]*1e6
 let icm_ua = i(vmcm)[last]*1e6
 let idac_ua = i(vmdac)[last]*1e6
