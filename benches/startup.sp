@@ -14,18 +14,27 @@ vstep vstep 0 0
 .include benches/static_logic.inc
 .include benches/fixture.inc
 
+* injector replica: a copy of the reference's MINJ held at its gate and drain
+* voltages by sensing sources, because device probes inside the extracted
+* reference do not survive its renumbering
+einj_gate inj_gate 0 xdut.xbody.xref.st 0 1
+einj_drain inj_drain 0 xdut.xbody.xref.nb 0 1
+xinj inj_drain inj_gate avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save avdd xdut.xbody.xcore.cp xdut.xbody.xcore.cn xdut.xbody.bp xdut.xbody.bn xdut.xbody.xcore.e
 + xdut.xbody.xref.vb xdut.xbody.xref.c2 xdut.xbody.xref.e2
-+ @n.xdut.xbody.xref.xmp2.nsg13_hv_pmos[ids] @n.xdut.xbody.xref.xminj.nsg13_hv_pmos[ids]
++ @q.xdut.xbody.xref.xq1.qnpn13g2[ie] @n.xinj.nsg13_hv_pmos[ids]
 tran 10n $&t_stop 0 200n
 
-* core branch current and the start-up injector, read off their devices
-let iref = abs(@n.xdut.xbody.xref.xmp2.nsg13_hv_pmos[ids])
-let inject = abs(@n.xdut.xbody.xref.xminj.nsg13_hv_pmos[ids])
+* core branch current at the emitter of Q1, which keeps its name after
+* extraction (the MP2 current less the Q2 base currents, below 1 %), and the
+* start-up injector from its replica
+let iref = abs(@q.xdut.xbody.xref.xq1.qnpn13g2[ie])
+let inject = abs(@n.xinj.nsg13_hv_pmos[ids])
 let vce_ring_a = xdut.xbody.xcore.cp - xdut.xbody.xcore.e
 let vce_ring_b = xdut.xbody.xcore.cn - xdut.xbody.xcore.e
 let vbc_ring_a = xdut.xbody.bp - xdut.xbody.xcore.cp
