@@ -308,40 +308,41 @@ foreach {net dx dy} {vb 12 17 c2 -12 17 e2 10 17 avss -5 15} {
     lassign [at $dx $dy] rx ry
     lappend risers [list $net $rx $ry]
 }
-set x [expr {$npn_x + 15.3 + 3.0}]
 set field_top [expr {max($field_top, $npn_y + 17.2)}]
 
-# capacitors: bottom plate by a metal5 tab on the left, top plate by a
-# TopMetal1 strap to a metal5 island on the right
+# capacitors, two by two right of the rows and above the feeder zone, the
+# upper pair 2 um to the right so that its risers pass beside the lower
+# pair's; bottom plate by a metal5 tab on the left, top plate by a TopMetal1
+# strap to a metal5 island on the right
 set capacitors {
-    CPG 7 avdd pg
-    CU 5 avdd u
-    CRB 5 avdd readyb
-    CRDY 5 ready avss
+    CPG 7 avdd pg 0
+    CU 5 avdd u 0
+    CRB 5 avdd readyb 1
+    CRDY 5 ready avss 1
 }
-set cap_y [expr {$field_y + 5.0}]
-foreach {name size top bottom} $capacitors {
+set rows_right 0
+foreach {row type devices} $rows {
+    set rows_right [expr {max($rows_right, $row_end($row))}]
+}
+set x [expr {$rows_right + 2.0}]
+set column 0
+foreach {name size top bottom level} $capacitors {
     set half [expr {$size / 2.0 + 0.6}]
-    set cx [expr {$x + 1.2 + $half}]
-    set cy [expr {$cap_y + $half}]
-    place $name cap_cmim $cx $cy w $size l $size
-
+    if {$level == 0} {
+        set cx [expr {$x + 1.2 + $half}]
+        set lower_x($column) $cx
+    } else {
+        set cx [expr {$lower_x($column) + 2.0}]
+    }
     set tab_x [expr {$cx - $half - 0.6}]
-    rect metal5 $tab_x [expr {$cy - 0.4}] [expr {$cx - $half + 0.1}] [expr {$cy + 0.4}]
-    stack $tab_x $cy 3 5
-    lappend risers [list $bottom $tab_x $cy]
-
     set island_x [expr {$cx + $half + 1.6}]
-    rect metal6 [expr {$cx + $size / 2.0 - 1.0}] [expr {$cy - 0.82}] [expr {$island_x + 0.7}] [expr {$cy + 0.82}]
-    rect metal5 [expr {$island_x - 0.8}] [expr {$cy - 0.6}] [expr {$island_x + 0.8}] [expr {$cy + 0.6}]
-    rect via5 [expr {$island_x - 0.31}] [expr {$cy - 0.31}] [expr {$island_x + 0.31}] [expr {$cy + 0.31}]
-    stack $island_x $cy 3 5
-    lappend risers [list $top $island_x $cy]
-
-    set x [expr {$island_x + 1.4}]
-    set field_top [expr {max($field_top, $cy + $half)}]
+    lappend cap_plan [list $name $size $top $bottom $level $cx $half $tab_x $island_x]
+    land feeder $bottom $tab_x
+    land feeder $top $island_x
+    set x [expr {max($x, $island_x + 1.4)}]
+    set column [expr {1 - $column}]
 }
-set block_right [expr {max($x, $row_x0 + $row_width)}]
+set block_right [expr {max($x + 2.0, $npn_x + 15.3)}]
 
 foreach riser $risers {
     land feeder {*}[lrange $riser 0 1]
@@ -366,6 +367,7 @@ proc zone_tracks {zone base} {
 }
 
 set y [zone_tracks feeder [expr {$field_top + 1.0}]]
+set feeder_top $y
 foreach {row type devices} $rows {
     set y [zone_tracks bottom_$row [expr {$y + 0.4}]]
     set row_y($row) [expr {$y + 0.6}]
@@ -373,8 +375,32 @@ foreach {row type devices} $rows {
 }
 set block_top [expr {$y + 1.0}]
 
-# feeder risers
-foreach riser $risers {
+# capacitors, from the top of the feeder zone
+set level_y(0) [expr {$feeder_top + 2.0 + 4.1}]
+set level_y(1) [expr {$level_y(0) + 4.1 + 1.6 + 3.1}]
+foreach plan $cap_plan {
+    lassign $plan name size top bottom level cx half tab_x island_x
+    set cy $level_y($level)
+    if {$level == 0} {
+        set cy [expr {$feeder_top + 2.0 + $half}]
+    }
+    place $name cap_cmim $cx $cy w $size l $size
+    set cap_y($name) $cy
+
+    rect metal5 $tab_x [expr {$cy - 0.4}] [expr {$cx - $half + 0.1}] [expr {$cy + 0.4}]
+    stack $tab_x $cy 3 5
+
+    rect metal6 [expr {$cx + $size / 2.0 - 1.0}] [expr {$cy - 0.82}] [expr {$island_x + 0.7}] [expr {$cy + 0.82}]
+    rect metal5 [expr {$island_x - 0.8}] [expr {$cy - 0.6}] [expr {$island_x + 0.8}] [expr {$cy + 0.6}]
+    rect via5 [expr {$island_x - 0.31}] [expr {$cy - 0.31}] [expr {$island_x + 0.31}] [expr {$cy + 0.31}]
+    stack $island_x $cy 3 5
+    foreach net [list $bottom $top] rx [list $tab_x $island_x] {
+        lappend cap_risers [list $net $rx $cy]
+    }
+}
+
+# feeder risers, up from the field and down from the capacitors
+foreach riser [concat $risers $cap_risers] {
     lassign $riser net rx ry
     set ty $track(feeder,$net)
     rect metal3 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] $ty
