@@ -50,7 +50,7 @@ proc place {name device x y args} {
 # tracks fed by metal2 gate risers, and the feeder zone metal4 tracks fed by
 # metal3 risers from the npn array, the resistors and the capacitors
 set spine_nets {avdd avss vref ibias_fc ibias_cm ibias_dac ready vb c2 e2 pg pc nb
-    p1 p2 ng nc st u t h readyb db o o2 xf xm xd}
+    p1 p2 p3 ng nc st u t h readyb db o o2 xf xm xd}
 set spine_pitch 0.8
 set spine_x0 0.6
 set index 0
@@ -75,13 +75,13 @@ set rows {
     n2 nmos {
         MUN 0.5 2 1 u st avss
         MHY 0.5 1 1 h readyb avss
-        MB 2 2 1 db vref cs
-        MA 2 2 1 o t cs
-        MT 0.5 16 1 cs ng avss
-        MO2N 0.5 32 1 o2 ng avss
         MO2D 1 0.5 1 o2 u avss
         MI1N 1 1 1 readyb o2 avss
         MI2N 2 0.45 1 ready readyb avss
+        MOF 1 8 4 xf ng avss
+        MN3 1 8 1 ng ng avss
+        MOD 1 8 2 xd ng avss
+        MOM 1 8 4 xm ng avss
     }
     n1 nmos {
         MN1 2 2 1 nb nb vb
@@ -90,17 +90,19 @@ set rows {
         MOFC 1 2 4 ibias_fc nc xf
         MOMC 1 2 4 ibias_cm nc xm
         MODC 1 2 2 ibias_dac nc xd
+        MB 2 2 1 db vref cs
+        MA 2 2 1 o t cs
+        MT 0.5 16 1 cs ng avss
+        MO2N 0.5 32 1 o2 ng avss
     }
-    n3 nmos {
-        MOF 1 8 4 xf ng avss
-        MN3 1 8 1 ng ng avss
-        MOD 1 8 2 xd ng avss
-        MOM 1 8 4 xm ng avss
-    }
-    p3 pmos {
-        MP3 0.8 4 2 p3 pg avdd
+    p2 pmos {
+        DC_W 0.8 1 2 avdd avdd avdd
+        MP1C_A 0.8 1 10 nb pc p1
+        MP2C_A 0.8 1 10 pg pc p2
+        MP2C_B 0.8 1 10 pg pc p2
+        MP1C_B 0.8 1 10 nb pc p1
+        DC_E 0.8 1 2 avdd avdd avdd
         MP3C 0.8 1 2 nc pc p3
-        MSEN 0.8 4 4 st pg avdd
         MUP 1 0.5 1 u st avdd
         MINJ 0.5 8 1 nb st avdd
         MPB 1 4 1 db db avdd
@@ -110,14 +112,6 @@ set rows {
         MI1P 2 0.45 1 readyb o2 avdd
         MI2P 1 1 1 ready readyb avdd
     }
-    p2 pmos {
-        DC_W 0.8 1 2 avdd avdd avdd
-        MP1C_A 0.8 1 10 nb pc p1
-        MP2C_A 0.8 1 10 pg pc p2
-        MP2C_B 0.8 1 10 pg pc p2
-        MP1C_B 0.8 1 10 nb pc p1
-        DC_E 0.8 1 2 avdd avdd avdd
-    }
     p1b pmos {
         DM_SW 0.8 4 1 avdd avdd avdd
         MP2_C 0.8 4 5 p2 pg avdd
@@ -125,6 +119,7 @@ set rows {
         MP1_D 0.8 4 5 p1 pg avdd
         MP2_D 0.8 4 5 p2 pg avdd
         DM_SE 0.8 4 1 avdd avdd avdd
+        MP3 0.8 4 2 p3 pg avdd
     }
     p1a pmos {
         DM_NW 0.8 4 1 avdd avdd avdd
@@ -133,6 +128,7 @@ set rows {
         MP2_B 0.8 4 5 p2 pg avdd
         MP1_B 0.8 4 5 p1 pg avdd
         DM_NE 0.8 4 1 avdd avdd avdd
+        MSEN 0.8 4 4 st pg avdd
     }
 }
 
@@ -310,21 +306,19 @@ foreach {net dx dy} {vb 12 17 c2 -12 17 e2 10 17 avss -5 15} {
 }
 set field_top [expr {max($field_top, $npn_y + 17.2)}]
 
-# capacitors, two by two right of the rows and above the feeder zone, the
-# upper pair 2 um to the right so that its risers pass beside the lower
-# pair's; bottom plate by a metal5 tab on the left, top plate by a TopMetal1
-# strap to a metal5 island on the right
+# capacitors, two by two above the npn array, the upper pair 2 um to the
+# right so that the lower pair's risers pass beside it; bottom plate by a
+# metal5 tab on the left, top plate by a TopMetal1 strap to a metal5 island
+# on the right
 set capacitors {
     CPG 7 avdd pg 0
     CU 5 avdd u 0
     CRB 5 avdd readyb 1
     CRDY 5 ready avss 1
 }
-set rows_right 0
-foreach {row type devices} $rows {
-    set rows_right [expr {max($rows_right, $row_end($row))}]
-}
-set x [expr {$rows_right + 2.0}]
+set x [expr {$npn_x - 14.3}]
+set level_y(0) [expr {$npn_y + 17.2 + 1.6}]
+set level_y(1) [expr {$level_y(0) + 8.2 + 1.6}]
 set column 0
 foreach {name size top bottom level} $capacitors {
     set half [expr {$size / 2.0 + 0.6}]
@@ -334,15 +328,24 @@ foreach {name size top bottom level} $capacitors {
     } else {
         set cx [expr {$lower_x($column) + 2.0}]
     }
+    set cy [expr {$level_y($level) + $half}]
+    place $name cap_cmim $cx $cy w $size l $size
+
     set tab_x [expr {$cx - $half - 0.6}]
+    rect metal5 $tab_x [expr {$cy - 0.4}] [expr {$cx - $half + 0.1}] [expr {$cy + 0.4}]
+    stack $tab_x $cy 3 5
+
     set island_x [expr {$cx + $half + 1.6}]
-    lappend cap_plan [list $name $size $top $bottom $level $cx $half $tab_x $island_x]
-    land feeder $bottom $tab_x
-    land feeder $top $island_x
+    rect metal6 [expr {$cx + $size / 2.0 - 1.0}] [expr {$cy - 0.82}] [expr {$island_x + 0.7}] [expr {$cy + 0.82}]
+    rect metal5 [expr {$island_x - 0.8}] [expr {$cy - 0.6}] [expr {$island_x + 0.8}] [expr {$cy + 0.6}]
+    rect via5 [expr {$island_x - 0.31}] [expr {$cy - 0.31}] [expr {$island_x + 0.31}] [expr {$cy + 0.31}]
+    stack $island_x $cy 3 5
+
+    lappend risers [list $bottom $tab_x $cy] [list $top $island_x $cy]
     set x [expr {max($x, $island_x + 1.4)}]
     set column [expr {1 - $column}]
+    set field_top [expr {max($field_top, $cy + $half)}]
 }
-set block_right [expr {max($x + 2.0, $npn_x + 15.3)}]
 
 foreach riser $risers {
     land feeder {*}[lrange $riser 0 1]
@@ -367,7 +370,6 @@ proc zone_tracks {zone base} {
 }
 
 set y [zone_tracks feeder [expr {$field_top + 1.0}]]
-set feeder_top $y
 foreach {row type devices} $rows {
     set y [zone_tracks bottom_$row [expr {$y + 0.4}]]
     set row_y($row) [expr {$y + 0.6}]
@@ -375,32 +377,8 @@ foreach {row type devices} $rows {
 }
 set block_top [expr {$y + 1.0}]
 
-# capacitors, from the top of the feeder zone
-set level_y(0) [expr {$feeder_top + 2.0 + 4.1}]
-set level_y(1) [expr {$level_y(0) + 4.1 + 1.6 + 3.1}]
-foreach plan $cap_plan {
-    lassign $plan name size top bottom level cx half tab_x island_x
-    set cy $level_y($level)
-    if {$level == 0} {
-        set cy [expr {$feeder_top + 2.0 + $half}]
-    }
-    place $name cap_cmim $cx $cy w $size l $size
-    set cap_y($name) $cy
-
-    rect metal5 $tab_x [expr {$cy - 0.4}] [expr {$cx - $half + 0.1}] [expr {$cy + 0.4}]
-    stack $tab_x $cy 3 5
-
-    rect metal6 [expr {$cx + $size / 2.0 - 1.0}] [expr {$cy - 0.82}] [expr {$island_x + 0.7}] [expr {$cy + 0.82}]
-    rect metal5 [expr {$island_x - 0.8}] [expr {$cy - 0.6}] [expr {$island_x + 0.8}] [expr {$cy + 0.6}]
-    rect via5 [expr {$island_x - 0.31}] [expr {$cy - 0.31}] [expr {$island_x + 0.31}] [expr {$cy + 0.31}]
-    stack $island_x $cy 3 5
-    foreach net [list $bottom $top] rx [list $tab_x $island_x] {
-        lappend cap_risers [list $net $rx $cy]
-    }
-}
-
-# feeder risers, up from the field and down from the capacitors
-foreach riser [concat $risers $cap_risers] {
+# feeder risers
+foreach riser $risers {
     lassign $riser net rx ry
     set ty $track(feeder,$net)
     rect metal3 [expr {$rx - 0.15}] $ry [expr {$rx + 0.15}] $ty
