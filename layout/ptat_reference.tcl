@@ -45,10 +45,10 @@ proc place {name device x y args} {
     identify $name
 }
 
-# wiring plan: every net that leaves its zone has a metal5 spine on the left;
-# row tops carry metal4 tracks fed by metal3 risers, row bottoms metal3
-# tracks fed by metal2 gate risers, and the feeder zone metal4 tracks fed by
-# metal3 risers from the npn array, the resistors and the capacitors
+# every net that leaves its channel has a metal5 spine on the left. Drains
+# and sources rise on metal3 to metal4 tracks above their row, gates fall on
+# metal2 to metal3 tracks below it, and the field under the rows rises on
+# metal3 to metal4 tracks in the feeder zone.
 set spine_nets {avdd avss vref ibias_fc ibias_cm ibias_dac ready vb c2 e2 pg pc nb
     p1 p2 p3 ng nc st u t h readyb db o o2 xf xm xd}
 set spine_pitch 0.8
@@ -68,9 +68,9 @@ proc land {zone net x} {
     dict lappend landings $zone [list $net $x]
 }
 
-# rows of devices: name w l fingers drain gate source; mirror devices keep
-# the finger widths of their references (0.8 um pmos, 1 um nmos), and a
-# dummy has every terminal on the rail
+# rows of devices by name, w, l, fingers, drain, gate and source. Mirror
+# devices keep the finger widths of their references (0.8 um pmos, 1 um
+# nmos), because the narrow-width effect of the hv devices sets the ratios.
 set rows {
     n2 nmos {
         MUN 0.5 2 1 u st avss
@@ -132,10 +132,10 @@ set rows {
     }
 }
 
-# zones from the bottom: the field of resistors, the npn array and the
-# capacitors, the feeder zone, then each row between its gate zone below and
-# its drain zone above; zone heights follow their track counts, set once the
-# landings are known, so rows are first laid out in x only
+# from the bottom up, the field of resistors, npn array and capacitors, the
+# feeder zone, then each row between its gate zone and its drain zone. The
+# zones' heights follow their track counts, so the rows are laid out in x
+# first and placed in y once every landing is known.
 set gap 0.6
 set row_x0 [expr {$field_right + 2.0}]
 set row_width 0
@@ -192,7 +192,7 @@ foreach {name device w l count first last} $resistors {
     set top [expr {$cy + $l / 2.0 + 0.28}]
     set pad [expr {$w / 2.0 - 0.02}]
 
-    # serpentine: both ends on the top heads
+    # serpentine with both ends on the top heads
     for {set i 1} {$i < $count} {incr i} {
         set y [expr {$i % 2 ? $bottom : $top}]
         rect metal1 [expr {[lindex $strip_x $i] - $pad}] [expr {$y - 0.08}] \
@@ -266,7 +266,7 @@ foreach line {-15 -5 5 15} {
     npn_rect psc -15.15 [expr {$line - 0.15}] 15.15 [expr {$line + 0.15}]
 }
 
-# e2: a metal2 loop through the eight Q2 emitters; Q1's emitter to the tie at x = 5
+# e2 loop through the eight Q2 emitters, Q1's emitter to the tie at x = 5
 npn_rect metal2 -10.4 9.6 10.4 10.4
 npn_rect metal2 -10.4 -10.4 10.4 -9.6
 npn_rect metal2 -10.4 -10.4 -9.6 10.4
@@ -280,8 +280,8 @@ foreach row {8 -2 -12} {
 }
 npn_rect metal4 11.8 -12.2 12.2 17.2
 
-# Q2 collectors on metal3 rows joined by metal4 columns at x = -12 and 8;
-# Q1's collector drops to its base row on metal4
+# Q2 collectors on metal3 rows joined by metal4 columns at x = -12 and 8,
+# Q1's collector down to its base row on metal4
 foreach row {12 -8} {
     npn_rect metal3 -12.2 [expr {$row - 0.2}] 8.2 [expr {$row + 0.2}]
 }
@@ -306,10 +306,10 @@ foreach {net dx dy} {vb 12 17 c2 -12 17 e2 10 17 avss -5 15} {
 }
 set field_top [expr {max($field_top, $npn_y + 17.2)}]
 
-# capacitors, two by two above the npn array, the upper pair 2 um to the
-# right so that the lower pair's risers pass beside it; bottom plate by a
-# metal5 tab on the left, top plate by a TopMetal1 strap to a metal5 island
-# on the right
+# capacitors two by two over the npn array, clear of its risers. The upper
+# pair sits 2 um to the right, so that the lower pair's risers pass beside
+# it. A bottom plate leaves by a metal5 tab on the left, a top plate by a
+# TopMetal1 strap to a metal5 island on the right.
 set capacitors {
     CPG 7 avdd pg 0
     CU 5 avdd u 0
