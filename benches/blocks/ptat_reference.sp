@@ -1,6 +1,6 @@
 * ptat_reference supply ramp, start-up, bias outputs and ready
 .param vdd=3.3
-.param ramp_us=10
+.param ramp_us=1
 .param tstop={ramp_us*1u + 60u}
 .param tmax={min(ramp_us*5n, 100n)}
 
