@@ -37,13 +37,6 @@ def mos(kind, name, x, y, w, l, d, g, src, b, note=None):
     if note:
         lines.append(f"T {{{note}}} {x - 60} {y + 45} 0 0 0.2 0.2 {{}}")
 
-def cpara(name, x, y, c, net, note):
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}")
-    lab(x, y - 30, net, True)
-    lab(x, y + 30, "avss", True)
-    if note:
-        lines.append(f"T {{{note}}} {x - 60} {y + 45} 0 0 0.2 0.2 {{}}")
-
 # ports, in subcircuit order
 for i, (sym, net) in enumerate([("ipin", "inp"), ("ipin", "inn"), ("ipin", "strobe"),
                                  ("opin", "decision"), ("iopin", "avdd"), ("iopin", "avss")]):
@@ -94,16 +87,6 @@ mos("pmos", "MOP", 2300, -400, s["out_wp"], s["out_l"], "decision", "qb", "avdd"
 mos("nmos", "MON", 2300, -200, s["out_wn"], s["out_l"], "decision", "qb", "avss", "avss",
     "output buffer to level_down")
 
-# wire loads
-cpara("CW1", -500, 300, "20f", "strobe_b", "strobe_b to five gates")
-cpara("CW2", 0, 300, "5f", "dp", None)
-cpara("CW3", 200, 300, "5f", "dn", "dp, dn")
-cpara("CW4", 400, 300, "5f", "no", None)
-cpara("CW5", 600, 300, "5f", "yes", "yes, no to sense inverters")
-cpara("CW6", 800, 300, "3f", "tail", "tail")
-cpara("CW7", 1500, 300, "3f", "q", None)
-cpara("CW8", 1700, 300, "3f", "qb", "q, qb")
-cpara("CW9", 2300, 300, "5f", "decision", "decision to the pin")
 path = sys.argv[1] if len(sys.argv) > 1 else "cells/comparator.sch"
 with open(path, "w") as handle:
     handle.write("\n".join(lines) + "\n")

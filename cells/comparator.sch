@@ -154,36 +154,3 @@ C {lab_pin.sym} 2320 -170 2 0 {name=l106 lab=avss}
 C {lab_pin.sym} 2280 -200 0 0 {name=l107 lab=qb}
 C {lab_pin.sym} 2320 -200 2 0 {name=l108 lab=avss}
 T {output buffer to level_down} 2240 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -500 270 2 0 {name=l109 lab=strobe_b}
-C {lab_pin.sym} -500 330 2 0 {name=l110 lab=avss}
-T {strobe_b to five gates} -560 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 270 2 0 {name=l111 lab=dp}
-C {lab_pin.sym} 0 330 2 0 {name=l112 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 270 2 0 {name=l113 lab=dn}
-C {lab_pin.sym} 200 330 2 0 {name=l114 lab=avss}
-T {dp, dn} 140 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 270 2 0 {name=l115 lab=no}
-C {lab_pin.sym} 400 330 2 0 {name=l116 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 270 2 0 {name=l117 lab=yes}
-C {lab_pin.sym} 600 330 2 0 {name=l118 lab=avss}
-T {yes, no to sense inverters} 540 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 270 2 0 {name=l119 lab=tail}
-C {lab_pin.sym} 800 330 2 0 {name=l120 lab=avss}
-T {tail} 740 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 270 2 0 {name=l121 lab=q}
-C {lab_pin.sym} 1500 330 2 0 {name=l122 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1700 300 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1700 270 2 0 {name=l123 lab=qb}
-C {lab_pin.sym} 1700 330 2 0 {name=l124 lab=avss}
-T {q, qb} 1640 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2300 300 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 270 2 0 {name=l125 lab=decision}
-C {lab_pin.sym} 2300 330 2 0 {name=l126 lab=avss}
-T {decision to the pin} 2240 345 0 0 0.2 0.2 {}

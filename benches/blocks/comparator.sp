@@ -65,6 +65,7 @@ let expected[8] = 1
 let expected[10] = 1
 let bits = 0*vector(12)
 let wrong = 0
+let wrong_0p1mv = 0
 let hold_errors = 0
 let k = 0
 repeat 12
@@ -73,6 +74,8 @@ repeat 12
   let bits[k] = level gt half
   if (k lt 4) | (k gt 7)
     let wrong = wrong + (bits[k] ne expected[k])
+  else
+    let wrong_0p1mv = wrong_0p1mv + (bits[k] ne expected[k])
   end
   if k lt 11
     let hold_time = 5.99u + 4u*k
@@ -141,6 +144,7 @@ echo "decision_minus_1mv_cm0p8 = $&decision_minus_1mv_cm0p8"
 echo "decision_plus_1mv_cm1p6 = $&decision_plus_1mv_cm1p6"
 echo "decision_minus_1mv_cm1p6 = $&decision_minus_1mv_cm1p6"
 echo "wrong_decisions = $&wrong"
+echo "wrong_0p1mv = $&wrong_0p1mv"
 echo "hold_errors = $&hold_errors"
 echo "idd_static_low_na = $&idd_static_low_na"
 echo "idd_static_high_na = $&idd_static_high_na"
