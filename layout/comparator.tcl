@@ -133,7 +133,7 @@ set channels {
     nand_p {clear_n|set_n qb q strobe}
 }
 set pairs {dp dn no yes clear_n set_n qb q inp inn nand_b nand_a}
-set analog {dp dn no yes clear_n set_n inp inn}
+set matched {dp dn no yes clear_n set_n inp inn}
 set partner [dict create]
 foreach {left right} $pairs {
     dict set partner $left $right
@@ -161,8 +161,7 @@ set spines {
 
 # placement: the middle two devices of each row sit either side of the
 # axis x = 0, the channels between rows
-set top 0.0
-set cursor $top
+set cursor 0.0
 set reach [dict create]
 set drops {}
 foreach {row kind devices} $rows {
@@ -187,7 +186,6 @@ foreach {row kind devices} $rows {
         set shift 0.0
     }
     set y [expr {$cursor - $height}]
-    set row_y($row) $y
     set first_l [lindex $devices 2]
     set last_l [lindex $devices end-6]
     set row_edge($row) [list [expr {$y + $height}] [expr {$y - $height}] \
@@ -227,7 +225,6 @@ foreach {row kind devices} $rows {
         set cursor [expr {$cursor + 0.3}]
     }
 }
-set bottom $cursor
 
 # the channel on each side of a row
 set row_names {}
@@ -305,7 +302,7 @@ foreach name [array names place] {
 
         # a drop of a mirror pair reaches as far as its partner's track too
         set end $level
-        if {[dict exists $partner $net] && [lsearch $analog $net] >= 0} {
+        if {[dict exists $partner $net] && [lsearch $matched $net] >= 0} {
             set other [track_key $channel [dict get $partner $net] $ty]
             if {$other ne ""} {
                 set far $track_y($channel,$other)
@@ -348,7 +345,7 @@ foreach first $drops {
             continue
         }
         if {$low1 < $high2 + 0.21 && $low2 < $high1 + 0.21} {
-            puts "collision: $n1 at $x1 and $n2 at $x2 in $c1"
+            error "drops of $n1 at $x1 and $n2 at $x2 overlap in $c1"
         }
     }
 }
@@ -378,6 +375,13 @@ foreach {net x stops} $spines {
         [expr {$x + 0.15}] [tcl::mathfunc::max {*}$levels]
 }
 
+# the dp and dn tracks that cross the axis below the quad lie at different
+# distances from the rows on either side, and the extraction gives dn more
+# capacitance to the supplies and inputs than dp; dp's half of the split
+# track below the cross row is lengthened by this much to even them, because
+# a difference of 0.01 fF moves the offset by about 0.16 mV
+set balance {dp 0.23}
+
 # tracks: the halves of a split track are mirror images of each other, and
 # every other track spans the widest extent of its channel on both sides
 set widest [dict create]
@@ -400,11 +404,14 @@ dict for {key extent} $reach {
             set high [expr {max($high, -$other_low)}]
         }
         if {$low < 0 && $high > 0} {
-            puts "split track $net crosses the axis in $channel"
+            error "split track $net crosses the axis in $channel"
         }
     } else {
         set high [dict get $widest $channel]
         set low [expr {-$high}]
+    }
+    if {$channel eq "cross" && [dict exists $balance $net]} {
+        set low [expr {$low - [dict get $balance $net]}]
     }
     set y $track_y($channel,$net)
     set track_span($channel,$net) [list $low $high]
