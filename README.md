@@ -172,8 +172,11 @@ The OTA core, `ota_core` (`cells/ota_core.sch`), holds input_ring,
 folded_cascode and cmfb and is drawn in Magic from the kit's npn13G2 cell and
 the kit's device generators. Each block has a short script in `layout/`, and
 `layout/ota_core.tcl` places the three and wires them on Metal3 and Metal4.
-Every row of `signoff/swale_quad.toml` simulates the core extracted, and
-`signoff/ota_core.toml` adds its DRC, LVS and a bench of the core alone.
+Every other analog leaf is drawn the same way by a script of its own. Every
+row of `signoff/swale_quad.toml` simulates each drawn cell extracted, and each
+has an analog configuration of its own, `signoff/NAME.toml`, with its DRC,
+LVS and one row on the block alone. The top level stays SPICE with estimated
+wire loads between the blocks.
 
 | Block | Size | Matching |
 |---|---|---|
@@ -181,8 +184,15 @@ Every row of `signoff/swale_quad.toml` simulates the core extracted, and
 | folded_cascode | 116.0 x 80.6 um | folding sources and sinks in common-centroid arrays mirrored about the axis between the two signal halves, cascode pairs stacked across it, dummies at the row ends |
 | cmfb | 111.0 x 53.4 um | the four input devices in a common-centroid quad of split halves with dummies, tails and mirror with dummies, resistors as equal strips between dummy strips, the MIM over the resistor field |
 | ota_core | 250 x 170 um | the ring left of the folded cascode with its cn and the fold's cn on one row, the cmfb above the fold with the cmc pads aligned |
+| ptat_reference | 191.5 x 145.3 um | npn13G2 1:8 as a 3 x 3 common centroid of the kit's cell on a 10 um pitch, Q1 in the centre, substrate ties in every channel; MP1 and MP2 a 2 x 4 common centroid of five-finger units, MP1C and MP2C A B B A of ten-finger units, each row between dummies, every mirror finger as wide as in the schematic; resistors as straight strips between dummy strips, the MIM capacitors over the npn array |
+| comparator | 18.3 x 55.4 um | input pair as a cross-quad of four 5u/1u halves with dummies, mirrored about the cell's axis with the cross-coupled latch, the reset switches and the sense inverters; dp lengthened by 0.23 um to even its extracted capacitance with dn |
+| cal_switches | 18.0 x 20.7 um | the inp switch and the inn switch mirrored about an axis with the bp to bn short centred on it, so the two base paths are mirror images (3.87 and 3.86 fF of extracted wiring) |
+| level_up | 19.3 x 17.3 um | the cross-coupled halves mirrored about the axis between their drains, the dvdd input inverter in a well of its own |
+| level_down | 5.9 x 11.7 um | two dvdd inverters in one well |
 
 ![ota_core layout](doc/plots/ota_core_layout.png)
+
+![The other drawn leaves](doc/plots/leaves_layout.png)
 
 ## Benches
 
