@@ -45,12 +45,14 @@ proc place {name device x y args} {
     identify $name
 }
 
-# every net that leaves its channel has a metal5 spine on the left. Drains
+# every net that leaves its channel has a metal5 spine on the left, the ready
+# detector's switching nets at one end and the core's nets at the other with
+# the quiet supplies and bias lines between them. Drains
 # and sources rise on metal3 to metal4 tracks above their row, gates fall on
 # metal2 to metal3 tracks below it, and the field under the rows rises on
 # metal3 to metal4 tracks in the feeder zone.
-set spine_nets {avdd avss vref ibias_fc ibias_cm ibias_dac ready vb c2 e2 pg pc nb
-    p1 p2 p3 ng nc st u t h readyb db o o2 xf xm xd}
+set spine_nets {ready readyb o o2 db h u st t avss avdd vref ibias_fc ibias_cm ibias_dac
+    xf xm xd ng nc p3 vb c2 e2 pg pc nb p1 p2}
 set spine_pitch 0.8
 set spine_x0 0.6
 set index 0
@@ -167,14 +169,16 @@ foreach {row type devices} $rows {
     land top_$row $rail [expr {$row_x0 - 1.0}]
 }
 
-# bottom field: resistor arrays, each with a dummy strip at either end
+# bottom field: resistor arrays, each with a dummy strip at either end; the
+# core's resistors stand apart from the hysteresis node h, which jumps when
+# ready switches
 set field_y 1.0
 set resistors {
+    RB rhigh 0.5 16.0 2 pg pc
+    RE rppd 1.0 42.6 2 e2 avss
     RST rhigh 0.5 52.6 40 st t
     RTH rhigh 0.5 43.0 38 t h
     RHD rhigh 0.5 52.5 2 h avss
-    RB rhigh 0.5 16.0 2 pg pc
-    RE rppd 1.0 42.6 2 e2 avss
 }
 set x [expr {$field_right + 2.0}]
 set field_top 0
@@ -351,7 +355,16 @@ foreach riser $risers {
     land feeder {*}[lrange $riser 0 1]
 }
 
-# track positions, one per net and zone
+# track positions, one per net and zone. Tracks run from the spines to
+# their devices, so in every zone the nets that switch with ready come
+# first, the core's last, and the supplies and bias lines between them.
+set track_nets {ready readyb o o2 db h cs u st t avss avdd vref ibias_fc ibias_cm ibias_dac
+    xf xm xd ng nc p3 e2 c2 vb pc pg nb p1 p2}
+proc track_order {a b} {
+    global track_nets
+    return [expr {[lsearch -exact $track_nets $a] - [lsearch -exact $track_nets $b]}]
+}
+
 proc zone_tracks {zone base} {
     global landings track track_pitch
     set nets {}
@@ -361,6 +374,7 @@ proc zone_tracks {zone base} {
             lappend nets $net
         }
     }
+    set nets [lsort -command track_order $nets]
     set y [expr {$base + 0.6}]
     foreach net $nets {
         set track($zone,$net) $y
