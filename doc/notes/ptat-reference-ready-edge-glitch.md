@@ -1,6 +1,6 @@
 # Reference current glitch at ready's edge, extracted
 
-With ptat_reference extracted, the startup bench at the slowest ramp and the low supply failed the settling rows: slow_cold with a 1 ms ramp to 3.0 V read settle_us = 44.0 us, and fast_hot with a 1 ms ramp at 3.0 V read 49.0 us, against 20 us (signoff sim, startup, `--at ramp_us=1000 --at vdd=3.0`, at 4d2c0d3 before the changes below). The same runs with the reference on its schematic read 0 us. The trace shows no slow settling: iref is within 0.1 % of its final value until avdd reaches 2.83 V, where ready switches, and then leaves the 1 % band for about 30 ns. The regenerative edge of the ready detector (o, o2, readyb, ready and the hysteresis node h) reaches the core's nets through the wiring that the extraction adds, and the schematic's estimated wire loads (10 to 20 fF on vb, nb, pg, pc, c2 and e2) had hidden it. The settling figure counts the last exit from the band after avdd passes 90 %, so the glitch at 2.83 V sets it.
+With ptat_reference extracted, the startup bench at the slowest ramp and the low supply failed the settling rows: slow_cold with a 1 ms ramp to 3.0 V read settle_us = 44.0 us, and fast_hot with a 1 ms ramp at 3.0 V read 49.0 us, against 20 us (signoff sim, startup, `--at ramp_us=1000 --at vdd=3.0`, at a31d897, before the changes below). The same runs with the reference on its schematic read 0 us. The trace shows no slow settling: iref is within 0.1 % of its final value until avdd reaches 2.83 V, where ready switches, and then leaves the 1 % band for about 30 ns. The regenerative edge of the ready detector (o, o2, readyb, ready and the hysteresis node h) reaches the core's nets through the wiring that the extraction adds, and the schematic's estimated wire loads (10 to 20 fF on vb, nb, pg, pc, c2 and e2) had hidden it. The settling figure counts the last exit from the band after avdd passes 90 %, so the glitch at 2.83 V sets it.
 
 Three attempts, each on the same two runs:
 
