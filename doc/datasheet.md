@@ -161,7 +161,7 @@ A(f) = Gm / (1 + j f/f2) x Ro / (1 + j 2 pi f Ro C), with C = Co + CL
 
 en^2 = 4 k T / Gm + in^2 / Gm^2
 
-Vres = Vos - s (n - 32), with n = clip(32 + round(Vos / s), 0, 63)
+Vres = Vos - s (n - 128), with n = clip(128 + round(Vos / s), 0, 255)
 
 | Parameter | slow_cold | tt | fast_hot | Unit |
 |---|---|---|---|---|
