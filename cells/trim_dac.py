@@ -94,14 +94,6 @@ source(x + 100, 'tail_fixed', 1, 'fixed unit: code 128 balanced with round off')
 switch(x, 'tail_fixed', 'avdd', 'fp', 'fp switch held off and fn switch held on,')
 switch(x + 200, 'tail_fixed', 'avss', 'fn', 'so both nodes see the loads of a coded unit')
 
-text(-40, 560, 'estimated wire loads over the unit array', 0.3)
-for index, (net, c) in enumerate((('fp', '60f'), ('fn', '60f'), ('ibias', '120f'))):
-    count['device'] += 1
-    lines.append(f'C {{sg13g2_pr/cap_cpara.sym}} {200 * index} 640 0 0 {{name=C{index + 1} '
-                 f'model=cparasitic C={c} spiceprefix=X}}')
-    lab(200 * index, 610, net, True)
-    lab(200 * index, 670, 'avss', True)
-
 path = sys.argv[1] if len(sys.argv) > 1 else 'cells/trim_dac.sch'
 with open(path, 'w') as handle:
     handle.write('\n'.join(lines) + '\n')

@@ -467,13 +467,3 @@ C {lab_pin.sym} 5980 -100 0 0 {name=l342 lab=avss}
 C {lab_pin.sym} 6020 -130 0 1 {name=l343 lab=tail_fixed}
 C {lab_pin.sym} 6020 -100 0 1 {name=l344 lab=avdd}
 T {so both nodes see the loads of a coded unit} 5960 -55 0 0 0.2 0.2 {}
-T {estimated wire loads over the unit array} -40 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l345 lab=fp}
-C {lab_pin.sym} 0 670 0 1 {name=l346 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 200 640 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 200 610 0 1 {name=l347 lab=fn}
-C {lab_pin.sym} 200 670 0 1 {name=l348 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 400 640 0 0 {name=C3 model=cparasitic C=120f spiceprefix=X}
-C {lab_pin.sym} 400 610 0 1 {name=l349 lab=ibias}
-C {lab_pin.sym} 400 670 0 1 {name=l350 lab=avss}
