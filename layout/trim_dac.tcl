@@ -220,6 +220,8 @@ foreach name [array names used] {
     reach T,$net $x
 }
 
+rect nwell -101.6 -1.0 101.6 [expr {$top_y + 1.0}]
+
 # gate ladders to ibias at both edges of every band
 set ladder_x 50.19
 foreach {first last} $band_edges {
@@ -233,58 +235,6 @@ foreach x [list -$ladder_x $ladder_x] {
     vstack 3 4 $x $track_y(ibias)
     reach T,ibias $x
 }
-
-# master: 31 fingers of 1u/10u in rows of two between dummy rows, beside the
-# array; the top row has one finger
-set master_x -128.0
-set master_end 10.38
-set master_rows 18
-set master_y {}
-set y $pitch
-for {set row 0} {$row < $master_rows} {incr row} {
-    if {$row == 1 || $row == $master_rows - 1} {
-        set y [expr {$y + $dummy_gap - $pitch}]
-    }
-    lappend master_y $y
-    if {$row == $master_rows - 2} {
-        place M$row sg13_hv_pmos [expr {$master_x - 5.19}] $y w 1 l 10 nf 1 viagate 0
-    } else {
-        place M$row sg13_hv_pmos $master_x $y w 1 l 10 nf 2 viagate 0
-    }
-    if {$row == 0 || $row == $master_rows - 1} {
-        rect metal2 [expr {$master_x - $master_end}] [expr {$y - 0.1}] \
-            [expr {$master_x + $master_end}] [expr {$y + 0.1}]
-    }
-    set y [expr {$y + $pitch}]
-}
-set master_top $y
-foreach y [list 0 $master_top] row [list 0 [expr {$master_rows - 1}]] {
-    tap hvn [expr {$master_x - 10.8}] [expr {$master_x + 10.8}] $y
-    via 1 $master_x $y
-    rect metal1 [expr {$master_x - 2.7}] [lindex $master_y $row] [expr {$master_x - 2.3}] $y
-    rect metal1 [expr {$master_x + 2.3}] [lindex $master_y $row] [expr {$master_x + 2.7}] $y
-}
-rect metal2 [expr {$master_x - 0.1}] 0 [expr {$master_x + 0.1}] $master_top
-
-# diode: both drain columns and the gate ladder to the ibias track; the
-# columns drop on metal3 past the bottom dummy row, whose drains are on avdd
-set first_y [lindex $master_y 1]
-foreach sign {-1 1} last [list [lindex $master_y end-1] [lindex $master_y end-2]] {
-    set x [expr {$master_x + $sign * $master_end}]
-    rect metal2 [expr {$x - 0.1}] $first_y [expr {$x + 0.1}] $last
-    via 2 $x $first_y
-    rect metal3 [expr {$x - 0.15}] $track_y(ibias) [expr {$x + 0.15}] $first_y
-    vstack 3 4 $x $track_y(ibias)
-    reach T,ibias $x
-    set gx [expr {$master_x + $sign * 5.19}]
-    vstack 1 3 $gx [expr {$first_y - 0.72}]
-    rect metal3 [expr {$gx - 0.15}] $track_y(ibias) [expr {$gx + 0.15}] [expr {$first_y - 0.72}]
-    vstack 3 4 $gx $track_y(ibias)
-}
-
-# the master's taps and the array's share one avdd strip
-rect metal1 [expr {$master_x - 10.7}] -0.2 100.5 0.2
-rect nwell [expr {$master_x - 11.6}] -1.0 101.6 [expr {$top_y + 1.0}]
 
 # drivers: one slice a bit, then the rounding unit and the fixed unit. Each
 # device is {name type w l drain gate source}; gate_a is the gate driven by
@@ -325,9 +275,9 @@ set p_y -19.0
 set n_y -31.5
 set ntap_y -22.3
 set ptap_y -34.3
-set left -140.0
-set avdd_x -137.5
-set avss_x -136.7
+set left -100.6
+set avdd_x -100.0
+set avss_x -99.2
 
 # lanes that leave the slice: global nets, and channel B's tie lanes
 proc lane_key {group channel net} {
@@ -352,7 +302,7 @@ proc small_pads {x y w l} {
 # contact. The n row sits under the p row. An n drop never reaches the p row's upper
 # lanes (fp, fn, tail, avdd), so it keeps clear only of the p drops that go
 # down to the lower ones.
-set x -135.0
+set x -98.0
 foreach slice $slices {
     lassign $slice group tail p_devices n_devices
     set start $x
@@ -465,6 +415,69 @@ foreach slice $slices {
     set x [expr {$x + 1.6}]
 }
 set right $x
+
+# master: 31 fingers of 1u/10u in rows of two between dummy rows, beside
+# the drivers and under the array's corner; the top row has one finger
+set master_x [expr {$right + 12.8}]
+set master_end 10.38
+set master_rows 18
+set master_base -42.0
+set master_y {}
+set y [expr {$master_base + $pitch}]
+for {set row 0} {$row < $master_rows} {incr row} {
+    if {$row == 1 || $row == $master_rows - 1} {
+        set y [expr {$y + $dummy_gap - $pitch}]
+    }
+    lappend master_y $y
+    if {$row == $master_rows - 2} {
+        place M$row sg13_hv_pmos [expr {$master_x - 5.19}] $y w 1 l 10 nf 1 viagate 0
+    } else {
+        place M$row sg13_hv_pmos $master_x $y w 1 l 10 nf 2 viagate 0
+    }
+    if {$row == 0 || $row == $master_rows - 1} {
+        rect metal2 [expr {$master_x - $master_end}] [expr {$y - 0.1}] \
+            [expr {$master_x + $master_end}] [expr {$y + 0.1}]
+    }
+    set y [expr {$y + $pitch}]
+}
+set master_top $y
+foreach y [list $master_base $master_top] row [list 0 [expr {$master_rows - 1}]] {
+    tap hvn [expr {$master_x - 10.8}] [expr {$master_x + 10.8}] $y
+    via 1 $master_x $y
+    rect metal1 [expr {$master_x - 2.7}] [lindex $master_y $row] [expr {$master_x - 2.3}] $y
+    rect metal1 [expr {$master_x + 2.3}] [lindex $master_y $row] [expr {$master_x + 2.7}] $y
+}
+rect metal2 [expr {$master_x - 0.1}] $master_base [expr {$master_x + 0.1}] $master_top
+rect nwell [expr {$master_x - 11.8}] [expr {$master_base - 1.0}] [expr {$master_x + 11.8}] [expr {$master_top + 1.0}]
+
+# diode: both drain columns and the gate ladder rise on metal3 past the top
+# dummy row, whose drains are on avdd, to a collector; it reaches the ibias
+# track on metal5 over the tail tracks
+set collector [expr {$master_top + 1.0}]
+set first_y [lindex $master_y 1]
+foreach sign {-1 1} last [list [lindex $master_y end-1] [lindex $master_y end-2]] {
+    set x [expr {$master_x + $sign * $master_end}]
+    rect metal2 [expr {$x - 0.1}] $first_y [expr {$x + 0.1}] $last
+    via 2 $x $last
+    rect metal3 [expr {$x - 0.15}] $last [expr {$x + 0.15}] $collector
+    set gx [expr {$master_x + $sign * 5.19}]
+    vstack 1 3 $gx [expr {$last + 0.72}]
+    rect metal3 [expr {$gx - 0.15}] [expr {$last + 0.72}] [expr {$gx + 0.15}] $collector
+}
+rect metal3 [expr {$master_x - $master_end - 0.15}] [expr {$collector - 0.15}] \
+    [expr {$master_x + $master_end + 0.15}] [expr {$collector + 0.15}]
+vstack 3 5 $master_x $collector
+rect metal5 [expr {$master_x - 0.2}] $collector [expr {$master_x + 0.2}] $track_y(ibias)
+via 4 $master_x $track_y(ibias)
+reach T,ibias $master_x
+
+# master wells to the drivers' avdd lane
+set tie_x [expr {$master_x - 11.5}]
+rect metal1 [expr {$tie_x - 0.2}] [expr {$master_base - 0.2}] [expr {$master_x - 10.5}] [expr {$master_base + 0.2}]
+via 1 $tie_x $master_base
+rect metal2 [expr {$tie_x - 0.1}] $master_base [expr {$tie_x + 0.1}] $lane_y(B,avdd)
+via 2 $tie_x $lane_y(B,avdd)
+reach global,B,avdd $tie_x
 
 # wells and ties of the drivers, each tied to its lane at the left end
 tap hvn $left $right $ntap_y
