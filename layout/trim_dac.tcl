@@ -126,22 +126,24 @@ foreach pair $pairs {
     set drain([expr {2 * $centre - $row}],[expr {$side eq "L" ? "R" : "L"}]) $net
 }
 
-# tail buses on metal3 near each end of the rows
+# tail buses on metal3 near each end of the rows, and their tracks on
+# metal4, 1 um apart: the tails hang on fp and fn through the switches, and
+# their coupling costs the amplifier phase margin
 set tails {tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail_round tail_fixed}
 for {set index 0} {$index < 10} {incr index} {
     set net [lindex $tails $index]
-    set bus(L,$net) [expr {-99.5 + 0.8 * $index}]
-    set bus(R,$net) [expr {99.5 - 0.8 * $index}]
+    set bus(L,$net) [expr {-99.5 + 1.2 * $index}]
+    set bus(R,$net) [expr {99.5 - 1.2 * $index}]
 }
 
 # tracks on metal4 under the array, lanes on metal3 in the driver channels
 set track_y(ibias) -1.5
 for {set index 0} {$index < 10} {incr index} {
-    set track_y([lindex $tails $index]) [expr {-2.3 - 0.8 * $index}]
+    set track_y([lindex $tails $index]) [expr {-2.9 - 1.2 * $index}]
 }
-foreach channel {A B C} top {-11.0 -23.5 -35.5} names {
+foreach channel {A B C} top {-15.2 -27.7 -39.7} names {
     {code code_n gate_a gate_b tie_avdd tie_avss}
-    {fp fn tail avdd code_n gate_a gate_b avss}
+    {fp avdd fn tail code_n gate_a gate_b avss}
     {code code_n}
 } {
     set index 0
@@ -215,7 +217,7 @@ rect metal2 -0.1 0 0.1 $top_y
 foreach name [array names used] {
     lassign [split $name ,] side net
     set x $bus($side,$net)
-    rect metal3 [expr {$x - 0.15}] $track_y($net) [expr {$x + 0.15}] [lindex $row_y end-1]
+    rect metal3 [expr {$x - 0.1}] $track_y($net) [expr {$x + 0.1}] [lindex $row_y end-1]
     vstack 3 4 $x $track_y($net)
     reach T,$net $x
 }
@@ -271,10 +273,10 @@ for {set bit 0} {$bit < 8} {incr bit} {
 lappend slices [list round tail_round [concat $round_switches $drivers_p] $drivers_n]
 lappend slices [list fixed tail_fixed $fixed_switches {}]
 
-set p_y -19.0
-set n_y -31.5
-set ntap_y -22.3
-set ptap_y -34.3
+set p_y -23.2
+set n_y -35.7
+set ntap_y -26.5
+set ptap_y -38.5
 set left -100.6
 set avdd_x -100.0
 set avss_x -99.2
@@ -302,7 +304,7 @@ proc small_pads {x y w l} {
 # contact. The n row sits under the p row. An n drop never reaches the p row's upper
 # lanes (fp, fn, tail, avdd), so it keeps clear only of the p drops that go
 # down to the lower ones.
-set x -98.0
+set x -88.0
 foreach slice $slices {
     lassign $slice group tail p_devices n_devices
     set start $x
@@ -334,7 +336,7 @@ foreach slice $slices {
         via 1 $x $gy
         drop $group $g A $x $gy
         dict lappend nets $g A
-        set x [expr {$x + $half + ($w < 0.5 ? 1.3 : 0.8)}]
+        set x [expr {$x + $half + ($w < 0.5 ? 1.1 : 0.6)}]
     }
     set p_end $x
 
@@ -373,7 +375,7 @@ foreach slice $slices {
         via 1 $x $gy
         drop $group $g C $x $gy
         dict lappend nets $g C
-        set x [expr {$x + $half + ($w < 0.5 ? 1.3 : 0.8)}]
+        set x [expr {$x + $half + ($w < 0.5 ? 1.1 : 0.6)}]
     }
 
     # connectors between the channels, and up to the tail track
@@ -410,9 +412,9 @@ foreach slice $slices {
             lappend ys $y
         }
         rect metal2 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
-        set x [expr {$x + 0.8}]
+        set x [expr {$x + 0.65}]
     }
-    set x [expr {$x + 1.6}]
+    set x [expr {$x + 1.2}]
 }
 set right $x
 
@@ -421,7 +423,7 @@ set right $x
 set master_x [expr {$right + 12.8}]
 set master_end 10.38
 set master_rows 18
-set master_base -42.0
+set master_base -46.2
 set master_y {}
 set y [expr {$master_base + $pitch}]
 for {set row 0} {$row < $master_rows} {incr row} {
@@ -499,7 +501,7 @@ foreach key [array names extent] {
     set parts [split $key ,]
     if {[lindex $parts 0] eq "T"} {
         set y $track_y([lindex $parts 1])
-        rect metal4 [expr {$low - 0.2}] [expr {$y - 0.15}] [expr {$high + 0.2}] [expr {$y + 0.15}]
+        rect metal4 [expr {$low - 0.2}] [expr {$y - 0.1}] [expr {$high + 0.2}] [expr {$y + 0.1}]
     } else {
         set y $lane_y([lindex $parts 1],[lindex $parts 2])
         rect metal3 [expr {$low - 0.2}] [expr {$y - 0.15}] [expr {$high + 0.2}] [expr {$y + 0.15}]
