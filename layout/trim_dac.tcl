@@ -96,7 +96,11 @@ foreach size $bands {
 lappend tap_y $y
 set top_y $y
 
-# drains, by row and side; the end rows are dummies
+# drains, by row and side; the end rows are dummies. Bit 0 and the fixed
+# unit share the centre row as a point-symmetric pair, so the fn side at code
+# 128 stays centred. The rounding unit sits above bit 0, and the slot that
+# mirrors it, the 258th, stays undrawn: a finger there would hang on the
+# ibias ladder as a dummy that LVS keeps.
 for {set row 0} {$row < $rows} {incr row} {
     set drain($row,L) avdd
     set drain($row,R) avdd
@@ -162,18 +166,12 @@ proc reach {key x} {
     set extent($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# a metal2 drop from y_from to a lane or a track, with its vias there
+# a metal2 drop from y_from to a lane of the slice, with its via there
 proc drop {group net channel x y_from} {
-    global lane_y track_y
-    if {$channel eq "T"} {
-        set y $track_y($net)
-        vstack 2 4 $x $y
-        reach T,$net $x
-    } else {
-        set y $lane_y($channel,$net)
-        via 2 $x $y
-        reach $group,$channel,$net $x
-    }
+    global lane_y
+    set y $lane_y($channel,$net)
+    via 2 $x $y
+    reach $group,$channel,$net $x
     rect metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $y
 }
 
@@ -281,7 +279,8 @@ set left -100.6
 set avdd_x -100.0
 set avss_x -99.2
 
-# lanes that leave the slice: global nets, and channel B's tie lanes
+# channel B's supply and output lanes run the whole width; every other lane
+# belongs to its slice
 proc lane_key {group channel net} {
     if {$channel eq "B" && $net in {fp fn avdd avss}} {
         return global,B,$net
@@ -300,10 +299,10 @@ proc small_pads {x y w l} {
 }
 
 # Each driver device has one gate contact, on the side of its gate lane; the
-# generator's origin then sits 0.095 um off the diffusion's centre, toward the
-# contact. The n row sits under the p row. An n drop never reaches the p row's upper
-# lanes (fp, fn, tail, avdd), so it keeps clear only of the p drops that go
-# down to the lower ones.
+# generator's origin then sits 0.095 um off the diffusion's centre, toward
+# the contact. The n row sits under the p row. An n drop never reaches the
+# p row's upper lanes (fp, avdd, fn, tail), so it keeps clear only of the p
+# drops that go down to the lower ones.
 set x -88.0
 foreach slice $slices {
     lassign $slice group tail p_devices n_devices
@@ -326,7 +325,7 @@ foreach slice $slices {
             reach [lane_key $group B $net] $px
             rect metal2 [expr {$px - 0.1}] $p_y [expr {$px + 0.1}] $y
             dict lappend nets $net B
-            if {$net ni {fp fn tail avdd}} {
+            if {$net ni {fp avdd fn tail}} {
                 lappend low_drops $px
             }
         }
