@@ -226,8 +226,8 @@ with its rounding unit taken out. The noise figure is from .noise and does
 not include the bridge's own resistance; ngspice has no periodic noise
 analysis, so the noise of the clocked circuit is an estimate from .noise.
 `benches/post` holds the scripts that turn the benches' traces into figures,
-and `tests` their tests. Block benches of the reference, DAC and comparator
-are in `benches/blocks`.
+and `tests` their tests. The block benches of the drawn leaves are in
+`benches/blocks`, and the DAC alone is read by `benches/dac.sp`.
 
 ## Model
 
