@@ -99,7 +99,7 @@ rules: layout
 # swale_quad
 plots: layout
 	python3 layout/plot.py build/gds/ota_core.gds doc/plots/ota_core_layout.png
-	python3 layout/plot.py $(LEAVES:%=build/gds/%.gds) doc/plots/leaves_layout.png
+	python3 layout/plot.py $(LEAVES:%=build/gds/%.gds) doc/plots/leaves_layout.png --width 1200 --height 500
 	python3 doc/plot_datasheet.py build/signoff/swale_quad doc/plots
 
 # the calibration logic to a routed layout; prints violations and the worst slacks

@@ -332,9 +332,14 @@ that is now built.
      - The 8-bit search, the drawn leaves and a separate chopped transient
        would take CI to about 37 minutes on 8 cores.
      - Moderate
-     - The units of one bit are fingers of one device in the schematic. The
-       chopped windows are for the chopped mode, which is not built yet.
-       CI's wall and CPU time are measured on every landing.
+     - The units of one bit are fingers of one device in the schematic. In
+       the layout, rows of two unit fingers share a source, but Magic
+       extracts one device per finger whatever the grouping, so the drawn
+       DAC adds 371 devices to every calibration transient, whose CPU time
+       rises from 126 s to 219 s at tt (signoff sim, cal, tt, without and
+       with trim_dac's layout, at 0a8de7c). The chopped windows belong to
+       the chopped mode, which is not built yet. .ci/run prints its wall
+       time and the CPU time of the commands it ran.
      - CI wall and CPU time in the README
    * - D7
      - The step from code 127 to 128 moves all 255 units, so its error is

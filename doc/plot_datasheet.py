@@ -89,12 +89,12 @@ def calibration(run, png):
     data = columns(os.path.join(run, "spec", "cal", "tt", "cal_trace.txt"))
     time_us = [time * 1e6 for time in data["time"]]
     difference = [p - n for p, n in zip(data["outp"], data["outn"])]
-    code = [sum((data[f"trim{bit}"][index] > 0.6) << bit for bit in range(6)) for index in range(len(time_us))]
+    code = [sum((data[f"trim{bit}"][index] > 0.6) << bit for bit in range(8)) for index in range(len(time_us))]
     figure, (outputs, codes) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], 4.8))
     outputs.plot(time_us, difference, linewidth=0.6)
     outputs.set_ylabel("outp - outn (V)")
     codes.step(time_us, code, where="post", label="trim code")
-    codes.plot(time_us, [40 * value / max(max(data["done"]), 1e-9) for value in data["done"]], label="done")
+    codes.plot(time_us, [160 * value / max(max(data["done"]), 1e-9) for value in data["done"]], label="done")
     codes.set_ylabel("code")
     codes.set_xlabel("time (us)")
     codes.legend(loc="lower right")

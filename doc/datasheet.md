@@ -193,8 +193,12 @@ quadratically from -140 MPa at the die centre to -80 MPa at the edge of a
 2 mm die, sigma_yy = 0.6 sigma_xx, and the ring 600 um from the die centre in
 eight directions. The offset is Vt ln(IsA / IsB) at 125 C.
 
-The figures come from the stress bench of the CI run at 9c807c1 (signoff run,
-stress, which reads build/gds/input_ring.gds).
+The reader takes the ring as it is placed in the drawn core: it reads the
+ring cell's units and traces from build/gds/ota_core.gds and moves and turns
+them with the ring instance's transformation, so a ring placed turned or
+mirrored in the core is read as it will be made. The figures come from the
+stress bench of the CI run at RUN (signoff run, stress, which reads
+build/gds/ota_core.gds).
 
 | Case | Offset | Unit |
 |---|---|---|
@@ -212,18 +216,29 @@ DRC cannot see.
 
 ## Layout
 
-The OTA core, ota_core, is 250 x 170 um and holds the input ring, the folded
-cascode and the CMFB, wired on Metal3 and Metal4. It passes the kit's KLayout
-DRC deck with zero errors and matches its schematic in Magic and netgen (CI
-run at commit 9c807c1, `signoff run` on `signoff/ota_core.toml`).
+Every analog leaf is drawn in Magic by a short script of its own from the
+kit's device generators and npn13G2 cell, and the OTA core, ota_core, places
+and wires the input ring, the folded cascode and the CMFB. Every drawn cell
+passes the kit's KLayout DRC deck with zero errors and matches its schematic
+in Magic and netgen, and every row of swale_quad simulates it extracted (CI
+run at RUN, `signoff run` on each configuration in `signoff/`). The top level
+is SPICE with estimated wire loads between the blocks.
 
 | Block | Size | Matching |
 |---|---|---|
+| ota_core | 249.6 x 169.6 um | the ring left of the folded cascode, the CMFB above it |
 | input_ring | 54.4 x 62.4 um | 5 x 5 grid of the kit's npn13G2 cell on a 10 um pitch, sides A A B B A A B B from north, units turned 0 and 90 degrees in turn, 17 dummies |
 | folded_cascode | 116.0 x 80.6 um | folding sources and sinks in common-centroid arrays with dummies |
 | cmfb | 111.0 x 53.4 um | common-centroid input quad, resistors as equal strips between dummies |
+| ptat_reference | 191.5 x 145.3 um | npn13G2 1:8 as a 3 x 3 common centroid with Q1 in the middle, mirrors common-centroid between dummies |
+| trim_dac | 205.5 x 245.2 um | the 257 units in one array of 1u/100u fingers, each bit's units in point-symmetric pairs about the array's centre, dummy rows at both ends |
+| comparator | 18.3 x 55.4 um | input pair as a cross-quad, mirrored about one axis with the latch halves |
+| cal_switches | 18.0 x 20.7 um | the two base paths as mirror images |
+| level_up, level_down | 19.3 x 17.3 um, 5.9 x 11.7 um | cross-coupled halves mirrored about their axis |
 
 ![ota_core layout](plots/ota_core_layout.png)
+
+![The other drawn leaves, from left: cal_switches, comparator, level_down, level_up, ptat_reference, trim_dac](plots/leaves_layout.png)
 
 The calibration logic goes through the kit's OpenROAD flow (`flow/run.sh`) to
 a 141.1 x 144.9 um block of 156 cells besides fill (132 after synthesis)
