@@ -77,7 +77,7 @@ build/xschem/ota_core.spice: cells/ota_core.sch $(CORE_PARTS:%=cells/%.sch) $(CO
 # a layout script runs in a folder of its own, because magic reads any .mag
 # left in its working folder ahead of the script's cells; magic's poly
 # resistors then get the implant layers that it leaves out
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	@mkdir -p $(@D) build/layout/$*
 	rm -f build/layout/$*/*.mag $@
 	cd build/layout/$* && ROOT=$(CURDIR) GDS_OUT=$(abspath $@) \
