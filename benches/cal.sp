@@ -9,8 +9,12 @@ swale_quad calibration at power-up
 .csparam t_limit={(max(rst_us, ramp_us + 15) + 400 + zero_us + step_us) * 1u}
 .csparam ramped={ramp_us > 0 ? 1 : 0}
 * xtrtol restores the truncation tolerance that XSPICE otherwise cuts to 1;
-* gear, because trap stopped with a timestep too small at start-up
-.options method=gear reltol=1e-4 xtrtol=7
+* gear, because trap stopped with a timestep too small at start-up; vntol of
+* 10 uV instead of 1 uV, because with every leaf extracted the operating point
+* failed in some seeds at tt (design note "Operating points that ran out of
+* iterations, every leaf extracted"); reltol still sets the tolerance of every
+* node above 0.1 V
+.options method=gear reltol=1e-4 xtrtol=7 vntol=1e-5
 
 * supplies: avdd from its operating point, or ramped from 0 when ramp_us is set;
 * dvdd is already up. Ramps of 2 and 10 us stalled the solver in some mismatch

@@ -322,7 +322,8 @@ that is now built.
      - The datasheet gives the 20-seed sigma and largest value of the offset
        before trim at each corner, beside the trim range at the input and
        that range in units of the sigma.
-     - the datasheet's calibration section, from the CI run it names
+     - the table of the offset before trim in the datasheet's electrical
+       characteristics, from the CI run it names
    * - D5
      - The kit cell's device text covers the ring in the layout picture.
      - Moderate
@@ -339,8 +340,15 @@ that is now built.
        rises from 126 s to 219 s at tt (signoff sim, cal, tt, without and
        with trim_dac's layout, at 0a8de7c). The chopped windows belong to
        the chopped mode, which is not built yet. .ci/run prints its wall
-       time and the CPU time of the commands it ran.
-     - CI wall and CPU time in the README
+       time and the CPU time of the commands it ran (its first version
+       printed a CPU time of zero, because it called times in a pipeline).
+       CI still takes about an hour on 8 cores, not 30 minutes: the 68
+       calibration transients take about 300 s of CPU each. Three attempts
+       on the deck (KLU, a clock with no analog node, slower clock ramps)
+       are recorded in the design note "Calibration run time"; none is
+       kept, and the CI time stays open in signoff/pending.
+     - CI wall and CPU time in the README; row cal_runtime in
+       signoff/pending
    * - D7
      - The step from code 127 to 128 moves all 255 units, so its error is
        16 times a unit's; weak-inversion units of 100 um2 give a 3-sigma

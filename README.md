@@ -29,64 +29,89 @@ until reset. The main figure is the input offset after calibration.
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
-empty HOME (`signoff run -j 8` on both configurations, commit 9c807c1). The
-swale_quad rows simulate the whole circuit with ota_core extracted from its
-layout (capacitance only) and the other blocks on their schematics; the
-ota_core rows simulate the extracted core alone. Each figure is the worst over
-the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
-3.6 V, 125 C), and over 20 mismatch seeds where the row has them. The
-datasheet, `doc/datasheet.md`, gives minimum, typical and maximum.
+empty HOME (`signoff run -j 8` on every configuration in `signoff/`, commit
+@RUN@). Every analog leaf is drawn: each row of swale_quad simulates ota_core,
+ptat_reference, trim_dac, comparator, cal_switches, level_up and level_down as
+Magic extracts them from their layouts (capacitance only), and only the kit's
+sg13g2_buf_1 buffers and the estimated wire loads between the blocks are
+SPICE. signoff's own table says "met on the schematic" on every row of
+swale_quad because of the configuration's kind, but the netlist that it
+simulated for each of those seven cells, `build/signoff/swale_quad/netlists/CELL.spice`,
+begins "extracted by Magic". Each figure is the worst over the corners tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C),
+and over 20 mismatch seeds where the row has them. The datasheet,
+`doc/datasheet.md`, gives minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Figure from |
 |---|---|---|---|---|
-| Differential DC gain | at least 70 dB | 92.2 dB (92.2 to 93.5) | fast_hot | ac, extracted core |
-| Unity-gain bandwidth | at least 1 MHz | 2.74 MHz (2.74 to 3.31) | slow_cold | ac, extracted core |
-| Phase margin, differential loop | at least 55 deg | 85.4 deg | fast_hot | ac, extracted core |
-| Phase margin, CMFB loop | at least 50 deg | 62.0 deg | slow_cold | cmloop, extracted core |
-| Output common mode against vref | at most 10 mV | 0.34 mV | fast_hot | ac, extracted core |
-| Input noise at 10 kHz | at most 50 nV/rtHz | 25.3 nV/rtHz | fast_hot | noise, extracted core |
-| Offset after calibration, typical, no mismatch | at most 400 uV | 1.75 uV | tt | cal, extracted core |
-| Offset after calibration, 20 seeds at every corner | at most 400 uV | 167.5 uV | fast_hot, seed 20 | cal, extracted core |
-| Calibration length | at most 200 cycles | 150 cycles | every run | cal, extracted core |
-| Offset before calibration, 20 seeds (stretch) | printed | 4.69 mV largest | tt | cal, extracted core |
-| Supply current, idle after calibration | at most 33 uA | 25.6 uA | tt | cal, extracted core |
-| Offset after calibration, avdd ramping over 100 us, rst_n at 5 us | at most 400 uV | 1.75 uV | tt | cal, extracted core |
-| Offset after calibration, avdd ramping over 10 us, rst_n at 5 us | at most 400 uV | 3.17 uV | fast_hot | cal, extracted core |
-| Offset after calibration, 1 us ramp, rst_n high at 0.5 us, before the first clock edge | at most 400 uV | 3.17 uV | fast_hot | cal, extracted core |
-| Output common mode at the end of each reset, from the operating point and after a 10 us ramp | 1.1 to 1.3 V | 1.194 to 1.224 V | fast_hot, slow_cold | cal, extracted core |
-| Trim code, nominal tt | 8 to 55 | 32 | tt | cal, extracted core |
-| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 38 uV | tt, seed 5 | drift, extracted core |
-| MOS share of the offset before trim, sigma of 20 seeds (stretch) | at most 300 uV | 258 uV | tt | mos_share, extracted core |
-| Reference current after ramps of 1 us to 1 ms | at least 0.3 uA | 1.76 uA | slow_cold | startup, extracted core |
-| Reference settling after avdd passes 90 % | at most 20 us | 1.00 us | slow_cold, 10 us ramp | startup, extracted core |
-| Start-up injector current after settling | at most 1 % of the reference | 0.00015 % | fast_hot, 1 us ramp | startup, extracted core |
-| npn13G2 Vce in operation (cal and startup) | at most 1.2 V | 0.87 V | slow_cold | cal, startup, extracted core |
-| npn13G2 Vce through the ramps (cal 100 us, startup 1 us to 1 ms) | at most 1.5 V | 0.88 V | slow_cold, 10 us ramp | cal, startup, extracted core |
-| npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.00005 V | slow_cold | cal, startup, extracted core |
-| npn13G2 base-collector forward bias through the ramps (and fast_hot at 3.0 V) | at most 0.3 V | 0.139 V | fast_hot, 1 ms ramp | startup, extracted core |
-| npn13G2 Vce and Vbc at plus and minus 0.5 V input | 1.5 V, 0.3 V | 1.09 V, -0.020 V | tt, slow_cold | overdrive, extracted core |
-| Supply at which ready rises, 2 ms ramp | at most 2.95 V | 2.81 V (falls at 2.68 to 2.71 V) | fast_hot | ready, schematic |
-| trim_dac at code 32 with round off, and the rounding step | 0.1 unit, 0.9 to 1.1 units | 0.0012 unit, 0.9998 to 1.0001 | slow_cold | dac, schematic |
-| level_up and level_down delay at avdd 3.0 and 3.6 V | at most 100 ns | 6.2 ns, 1.0 ns | slow_cold | level, schematic |
-| Largest thick-oxide MOS Vds at the operating point (printed) | the kit rates 3.3 V supplies, BVdss at least 5.3 V | 3.6 V | fast_hot | ac, extracted core |
+| Differential DC gain | at least 70 dB | 81.2 dB (81.2 to 84.5) | fast_hot | ac |
+| Unity-gain bandwidth | at least 1 MHz | 2.69 MHz (2.69 to 3.25) | slow_cold | ac |
+| Phase margin, differential loop | at least 55 deg | 80.2 deg | fast_hot | ac |
+| Phase margin, CMFB loop | at least 50 deg | 58.3 deg | slow_cold | cmloop |
+| Output common mode against vref | at most 10 mV | 1.57 mV | fast_hot | ac |
+| Input noise at 10 kHz | at most 50 nV/rtHz | 25.8 nV/rtHz | fast_hot | noise |
+| Offset after calibration, typical, no mismatch | at most 400 uV | 2.41 uV | tt | cal |
+| Offset after calibration, 20 seeds at every corner (locked row, and the 8-bit row) | at most 400 uV, at most 130 uV | @OFFW@ | @OFFWHERE@ | cal |
+| Calibration length | at most 200 cycles | 188 cycles | every run | cal |
+| Offset before calibration, 20 seeds (stretch) | printed | @PRETT@ mV largest | tt | cal |
+| Trim range at the input, codes 128 to 255 in the fitted step, 20 seeds | at least 11900, 15300 and 20400 uV | 12097, @RANGETT@ and 21678 uV | slow_cold seed 6, @RANGETTWHERE@, fast_hot seed 2 | cal |
+| Supply current, idle after calibration | at most 33 uA | 27.9 uA | tt | cal |
+| Offset after calibration, avdd ramping over 100 us, rst_n at 5 us | at most 400 uV | 2.41 uV | tt | cal |
+| Offset after calibration, avdd ramping over 10 us, rst_n at 5 us | at most 400 uV | 4.97 uV | fast_hot | cal |
+| Offset after calibration, 1 us ramp, rst_n high at 0.5 us, before the first clock edge | at most 400 uV | 4.98 uV | fast_hot | cal |
+| Output common mode at the end of each reset, from the operating point and after a 10 us ramp | 1.1 to 1.3 V | 1.183 to 1.222 V | fast_hot, slow_cold | cal |
+| Trim code, nominal tt | 32 to 223 | 128 | tt | cal |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | @DRIFT@ | @DRIFTWHERE@ | drift |
+| MOS share of the offset before trim, sigma of 20 seeds (stretch) | at most 300 uV | 292 uV | tt | mos_share |
+| Reference current after ramps of 1 us to 1 ms | at least 0.3 uA | 1.76 uA | slow_cold | startup |
+| Reference settling after avdd passes 90 %, ramps of 1 us and 100 us | at most 20 us | 10.1 us | slow_cold, 100 us ramp | startup |
+| Reference settling after avdd passes 90 %, ramps of 10 us and 1 ms | at most 20 us | **40.9 us, unmet** (signoff/pending) | slow_cold, 1 ms ramp | startup |
+| Reference settling at avdd 3.0 V, fast_hot, ramps of 1 us to 1 ms | at most 20 us | **45.3 us, unmet** (signoff/pending) | 1 ms ramp | startup |
+| Start-up injector current after settling | at most 1 % of the reference | 0.00015 % | fast_hot, 1 us ramp | startup |
+| npn13G2 Vce in operation (cal and startup) | at most 1.2 V | 0.87 V | slow_cold | cal, startup |
+| npn13G2 Vce through the ramps (cal 100 us, startup 1 us to 1 ms) | at most 1.5 V | 0.87 V | slow_cold, 1 us ramp | cal, startup |
+| npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.00004 V | slow_cold | cal, startup |
+| npn13G2 base-collector forward bias through the ramps (and fast_hot at 3.0 V) | at most 0.3 V | 0.139 V | fast_hot, 1 ms ramp | startup |
+| npn13G2 Vce and Vbc at plus and minus 0.5 V input | 1.5 V, 0.3 V | @OD@ | @ODWHERE@ | overdrive |
+| Supply at which ready rises, 2 ms ramp | at most 2.95 V | 2.83 V (falls at 2.66 to 2.69 V) | fast_hot | ready |
+| trim_dac at code 128 with round off, and the rounding step | 0.1 unit, 0.9 to 1.1 units | 0.0030 unit, 0.9995 to 1.0003 | slow_cold | dac |
+| trim_dac step from code 127 to 128, 20 seeds | 0.5 to 1.5 steps | 0.86 to 1.17 | slow_cold, seed 14 | dac |
+| level_up and level_down delay at avdd 3.0 and 3.6 V | at most 100 ns | 7.2 ns, 1.3 ns | slow_cold | level |
+| Largest thick-oxide MOS Vds at the operating point (printed) | the kit rates 3.3 V supplies, BVdss at least 5.3 V | 3.6 V | fast_hot | ac |
 | Stress offset of the drawn ring, Pi_D = -14e-11 /Pa, 125 C | at most 5 uV | 0.0 uV | worst of eight directions | stress, model of the drawn GDS |
 | Stress offset with one ring unit mis-turned (stretch) | printed | 114.6 uV | unit W | stress, model of the drawn GDS |
-| Model against transistors on UGBW | at most 10 % | 0.24 % | tt | model, extracted core |
-| Logic bench, 1362 searches | 0 failures | 0 | | logic, Icarus |
+| Model against transistors on UGBW | at most 10 % | 0.23 % | slow_cold | model |
+| Logic bench, 5202 searches | 0 failures | 0 | | logic, Icarus |
 | Reset test | 0 unknown outputs | 0 | | reset, Icarus |
-| Logic flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 199.6 ns, 0.117 ns | slow and fast | flow, OpenROAD |
-| Unity-gain bandwidth of the core alone | at least 1 MHz | 3.01 MHz | fast_hot | core, extracted core |
-| Ring junctions at plus and minus 0.5 V, core alone, with slow MOS and fast passives | 0.3 V, 1.5 V | -0.017 V, 1.09 V | slow_mos_fast_passives, slow_cold | core_overdrive, extracted core |
-| DRC, LVS of ota_core | zero errors, match | zero errors, match | | signoff, kit's KLayout deck, Magic and netgen |
+| Logic flow: violations, setup and hold slack with a 5 % derate | 0, at least 0 ns | 0, 199.6 ns, 0.126 ns | slow and fast | flow, OpenROAD |
+| Unity-gain bandwidth of the core alone | at least 1 MHz | 3.01 MHz | fast_hot | core, ota_core's configuration |
+| Ring junctions at plus and minus 0.5 V, core alone, with slow MOS and fast passives | 0.3 V, 1.5 V | -0.017 V, 1.09 V | slow_mos_fast_passives, slow_cold | core_overdrive, ota_core's configuration |
+| Reference current after a 10 us ramp, ptat_reference alone | at least 1 uA | 1.76 uA | slow_cold | its own configuration |
+| trim_dac balance at code 128, alone | at most 0.1 unit | 0.0030 unit | slow_cold | its own configuration |
+| Comparator decisions at plus and minus 0.1 mV, alone | 0 wrong | 0 | every corner | its own configuration |
+| Input short's on-resistance, cal_switches alone | at most 20 kOhm | 1.62 kOhm | slow_cold | its own configuration |
+| level_up and level_down delay, each alone | at most 100 ns | 6.8 ns, 1.3 ns | slow_cold | their own configurations |
+| DRC, LVS of ota_core and the six other drawn leaves | zero errors, match | zero errors, match | | signoff, kit's KLayout deck, Magic and netgen |
 | Planted faults | each caught | 4 of 4 | | signoff faults check |
 
-That CI run took 14 min 10 s on this machine's eight cores and 100 min of
-CPU, and ended SIGNOFF PASS for both ota_core and swale_quad.
-Drawing and extracting the core moved the figures by little against the same
-circuit on its schematic (signoff sim with --schematic, commit fcefdfa): gain
-by -1.4 to -1.5 dB, UGBW by -2.4 %, the differential margin by -1.0 degree,
-the common-mode margin by -2.0 to -2.2 degrees and the noise by +1.4 to
-+1.6 %.
+That CI run took @WALL@ on this machine's eight cores and @CPU@ of CPU. It
+ended SIGNOFF PASS for ota_core, ptat_reference, trim_dac, comparator,
+cal_switches, level_up and level_down, and SIGNOFF OPEN for swale_quad, whose
+only failed rows are the two reference-settling rows above: with
+ptat_reference extracted, a 30 ns glitch of the reference current when ready
+switches sets the settling figure of the 1 ms ramps (design note "Reference
+current glitch at ready's edge, extracted"), missed after three recorded
+attempts and listed in `signoff/pending`. The CI time is above the 30 minutes
+aimed for: the 68 calibration transients take about 300 s of CPU each (design
+note "Calibration run time").
+
+Against the previous CI run (commit 9c807c1: 6-bit trim, ota_core the only
+extracted cell) the 8-bit DAC's full current, 1.6 uA into the folding nodes,
+lowers the gain from 92.2 to 81.2 dB worst (design review D8), and the
+extracted DAC's tail wiring on fp and fn lowers the non-dominant pole from
+about 38 to 18 MHz at tt, so the differential margin falls from 85.4 to
+80.2 degrees and the UGBW from 2.74 to 2.69 MHz worst (design note
+"trim_dac layout: dummies in the gate ladder, small pads").
 
 Rows not met are listed in `signoff/pending`, which CI prints.
 
@@ -103,7 +128,7 @@ plots matplotlib (`python3 -m pip install matplotlib`).
 
 | Command | Does |
 |---|---|
-| `make calibrate` | builds everything and runs the one static calibration transient at tt, from the operating point with no supply ramp; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`), and took 2 min 25 s on one core here (commit 8d064aa) |
+| `make calibrate` | builds everything and runs the one static calibration transient at tt, from the operating point with no supply ramp; it prints the offset before trim (`pretrim_uv`) and after it (`offset_uv`). With every leaf extracted the transient alone took 264 s of CPU here (signoff sim, cal, tt, at 37e2428), about 5 minutes on one core |
 | `make test` | builds everything and runs the tests of the project's own measurements, the model and the stress reader |
 | `make layout` | runs the Magic scripts in `layout/` and writes `build/gds/ota_core.gds` and a GDS of every other drawn leaf |
 | `make rules` | prints two of the kit's rules measured on every drawn cell (LU.b distance, space beside wide lines); the kit's DRC run by signoff is the gate |
@@ -189,6 +214,7 @@ wire loads between the blocks.
 | cal_switches | 18.0 x 20.7 um | the inp switch and the inn switch mirrored about an axis with the bp to bn short centred on it, so the two base paths are mirror images (3.87 and 3.86 fF of extracted wiring) |
 | level_up | 19.3 x 17.3 um | the cross-coupled halves mirrored about the axis between their drains, the dvdd input inverter in a well of its own |
 | level_down | 5.9 x 11.7 um | two dvdd inverters in one well |
+| trim_dac | 205.5 x 245.2 um | the 257 units in one array of 131 rows of two 1u/100u fingers sharing a source, in five bands between n taps, each bit's units in pairs that are point-symmetric about the array's centre, dummy rows at both ends; the master's 31 fingers below, at one corner |
 
 ![ota_core layout](doc/plots/ota_core_layout.png)
 
@@ -246,16 +272,14 @@ GDS and gives its package-stress offset. Both have tests with known answers in
 
 Each is a patch in `tests/faults/` that signoff applies to a copy of the
 project, and each must fail a row that passes without it. The figures below
-are from the faults check of the CI run at 9c807c1; the model's figures under
-the first fault are from `signoff sim signoff/swale_quad.toml model --corner
-tt` on a copy with the patch applied (Gm 24.3 uS, bandwidth 0.76 MHz).
+are from the faults check of the CI run at @RUN@.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fold_bias_one_finger | ptat_reference's fold bias mirror drawn with one finger of four | ugbw (0.69 to 0.84 MHz); the model's Gm and bandwidth fall with it |
-| dac_fixed_unit_swapped | the gates of trim_dac's fixed-unit switches swapped | dac_balance (2.0 units) |
+| fold_bias_one_finger | ptat_reference's fold bias mirror drawn with one finger of four, in its schematic and its layout | ugbw (0.69 to 0.83 MHz) |
+| dac_fixed_unit_swapped | the gates of trim_dac's fixed-unit switches swapped in its layout | dac_balance (2.0 units) |
 | misturned_ring_unit | one unit of the ring table turned the wrong way, which LVS still matches | stress_offset (114.5 uV) |
-| cal_logic_no_trial_bit | the logic never sets the next trial bit | logic_bench (1235 failures) |
+| cal_logic_no_trial_bit | the logic never sets the next trial bit | logic_bench (5076 failures) |
 
 ## Design notes
 

@@ -74,35 +74,50 @@ any case.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run at commit 9c807c1, `signoff run` on
-`signoff/swale_quad.toml` in a fresh clone. Each is simulated on the whole
-circuit with ota_core extracted from its layout (capacitance only) and the
-other blocks on their schematics, unless the source column says otherwise.
-Min and max are taken over the corners tt (3.3 V, 27 C), slow_cold (ss, wcs,
-3.0 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 125 C), and over the 20 mismatch
-seeds of each corner where the row has them. Typ is tt.
+Every figure below comes from the CI run at commit @RUN@, `signoff run` on
+every configuration in `signoff/` in a fresh clone. Each is simulated on the
+whole circuit with every analog leaf (ota_core, ptat_reference, trim_dac,
+comparator, cal_switches, level_up, level_down) extracted from its layout by
+Magic (capacitance only); only the kit's standard-cell buffers and the
+estimated wire loads between the blocks are SPICE. Min and max are taken over
+the corners tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -40 C) and fast_hot
+(ff, bcs, 3.6 V, 125 C), and over the 20 mismatch seeds of each corner where
+the row has them. Typ is tt.
 
 | Parameter | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
-| Differential DC gain | 92.2 | 93.1 | 93.5 | dB | at least 70 | ac, extracted core |
-| Unity-gain bandwidth, 5 pF each output | 2.74 | 3.02 | 3.31 | MHz | at least 1 | ac, extracted core |
-| Phase margin, differential loop | 85.4 | 85.4 | 85.4 | deg | at least 55 | ac, extracted core |
-| Phase margin, CMFB loop | 62.0 | 64.9 | 68.5 | deg | at least 50 | cmloop, extracted core |
-| Output common mode against vref | | 0.26 | 0.34 | mV | | ac, extracted core |
-| Input noise at 10 kHz | 20.8 | 22.8 | 25.3 | nV/rtHz | at most 50 | noise (.noise), extracted core |
-| Offset before calibration, 20 seeds at tt | 2.3 | 2.9 | 4691 | uV | printed | cal, extracted core |
-| Offset after calibration, every corner and seed | 0.49 | 1.75 | 167.5 | uV | at most 400 | cal, extracted core |
-| Trim step at the input | 201 | 259 | 348 | uV | | model bench, extracted core |
-| Calibration length from rst_n, supply up | | 150 | | cycles | at most 200 | cal, extracted core |
-| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds | | | 38 | uV | stretch, at most 300 | drift, extracted core |
-| Supply current, idle after calibration | 18.2 | 25.6 | 37.5 | uA | at most 33 at tt | cal, extracted core |
-| Reference current after a supply ramp | 1.76 | 2.50 | 3.68 | uA | at least 0.3 | startup, extracted core |
-| Reference settling after avdd passes 90 % | | 0.44 | 1.00 | us | at most 20 | startup, extracted core |
-| avdd at which ready rises, 2 ms ramp | 2.78 | 2.79 | 2.81 | V | at most 2.95 | ready, schematic |
-| avdd at which ready falls, 2 ms ramp | 2.68 | 2.69 | 2.71 | V | | ready, schematic |
+| Differential DC gain | 81.2 | 83.1 | 84.5 | dB | at least 70 | ac |
+| Unity-gain bandwidth, 5 pF each output | 2.69 | 2.97 | 3.25 | MHz | at least 1 | ac |
+| Phase margin, differential loop | 80.2 | 80.4 | 80.5 | deg | at least 55 | ac |
+| Phase margin, CMFB loop | 58.3 | 61.3 | 66.2 | deg | at least 50 | cmloop |
+| Output common mode against vref | 1.31 | 1.39 | 1.57 | mV | at most 10 | ac |
+| Input noise at 10 kHz | 21.2 | 23.2 | 25.8 | nV/rtHz | at most 50 | noise (.noise) |
+| Offset after calibration, every corner and seed | @OFFMIN@ | 2.41 | @OFFMAX@ | uV | at most 400, and at most 130 for the 8-bit trim | cal |
+| Trim step at the input | 101 | 130 | 175 | uV | | model bench |
+| Calibration length from rst_n, supply up | | 188 | | cycles | at most 200 | cal |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds | | | @DRIFT@ | uV | stretch, at most 300 | drift |
+| Supply current, idle after calibration | 18.2 | 27.9 | 44.5 | uA | at most 33 at tt | cal |
+| Reference current after a supply ramp | 1.76 | 2.49 | 3.66 | uA | at least 0.3 | startup |
+| Reference settling after avdd passes 90 % | | | 45.3 | us | at most 20; unmet on 1 ms ramps, see Caveats | startup |
+| avdd at which ready rises, 2 ms ramp | 2.81 | 2.81 | 2.83 | V | at most 2.95 | ready |
+| avdd at which ready falls, 2 ms ramp | 2.66 | 2.67 | 2.69 | V | | ready |
+| trim_dac step from code 127 to 128, in mean steps | 0.86 | | 1.17 | steps | 0.5 to 1.5 | dac, 20 seeds a corner |
 | Stress offset of the drawn ring, Pi_D = -14e-11 /Pa, 125 C | | 0.0 | | uV | at most 5 | stress, model of the drawn GDS |
 | Stress offset with one ring unit mis-turned | | 114.6 | | uV | printed | stress, model of the drawn GDS |
-| Model against transistors on unity-gain bandwidth | | 0.24 | 0.24 | % | at most 10 | model bench, extracted core |
+| Model against transistors on unity-gain bandwidth | | 0.22 | 0.23 | % | at most 10 | model bench |
+
+The offset before calibration is the first trial's reading with its rounding
+unit taken out, and the trim range at the input is the shorter side of the
+DAC's span, codes 128 to 255, 127 of the steps fitted over the seed's own eight
+trials. With the 8-bit trim
+the range covers the offset before trim to between 8.6 and 9.3 times its
+20-seed sigma at every corner (design review D1 and D4):
+
+| Corner | Sigma of the offset before trim, 20 seeds | Largest offset before trim | Trim range at the input, smallest of 20 seeds | Range in sigmas | Offset after calibration, median and largest |
+|---|---|---|---|---|---|
+| slow_cold | 1.41 mV | 3.50 mV | 12.10 mV | 8.6 | 25.0 and 53.8 uV |
+| tt | @SIGTT@ mV | @PRETT@ mV | @RANGETT@ mV | @NSIGTT@ | @OFFTT@ uV |
+| fast_hot | 2.45 mV | 5.85 mV | 21.68 mV | 8.8 | 48.1 and 87.4 uV |
 
 The offset after calibration is the input-referred offset measured by ratio
 after done, the output slope at zero input against the slope with a 1 mV
@@ -135,8 +150,8 @@ unit turns off, the short is released and the code holds until rst_n falls.
 With the supply already up when rst_n rises, done comes after 188 cycles
 (376 us at 500 kHz). When rst_n rises during a supply ramp, the search
 starts 32 cycles after ready. On a 100 us ramp with rst_n high at 5 us, done
-came 189 cycles after rst_n at tt and 193 at slow_cold, most of them spent
-waiting for the supply. The wait is
+came 229 cycles after rst_n at tt and 234 at slow_cold, about 45 of them spent
+waiting for the supply (CI run at @RUN@). The wait is
 twice the plan's, because a 10 us ramp showed the common-mode loop still
 recovering at the first output reset (design note "Output common mode after a
 fast supply ramp"). A code bit steers its unit into fp when set, and code 128
@@ -165,18 +180,22 @@ Vres = Vos - s (n - 128), with n = clip(128 + round(Vos / s), 0, 255)
 
 | Parameter | slow_cold | tt | fast_hot | Unit |
 |---|---|---|---|---|
-| Gm | 87.4 | 96.3 | 105.7 | uS |
-| Ro | 0.54 | 0.47 | 0.39 | GOhm |
-| Co, beside the 5 pF load | 0.080 | 0.078 | 0.077 | pF |
-| f2 | 34.4 | 38.4 | 41.6 | MHz |
-| Unity-gain bandwidth, model | 2.731 | 3.008 | 3.302 | MHz |
-| Unity-gain bandwidth, transistors | 2.737 | 3.015 | 3.309 | MHz |
-| Ring shot noise at the input, 4kT/Gm | 12.1 | 13.1 | 14.4 | nV/rtHz |
-| Trim step s at the input | 201 | 259 | 348 | uV |
-| Residual bound s/2 | 101 | 130 | 174 | uV |
+| Gm | 87.2 | 96.0 | 105.3 | uS |
+| Ro | 0.19 | 0.15 | 0.11 | GOhm |
+| Co, beside the 5 pF load | 0.092 | 0.090 | 0.089 | pF |
+| f2 | 16.2 | 17.8 | 19.0 | MHz |
+| DC gain, model | 84.5 | 83.1 | 81.2 | dB |
+| Unity-gain bandwidth, model | 2.688 | 2.960 | 3.247 | MHz |
+| Unity-gain bandwidth, transistors | 2.694 | 2.966 | 3.252 | MHz |
+| Ring shot noise at the input, 4kT/Gm | 12.2 | 13.1 | 14.4 | nV/rtHz |
+| Trim step s at the input | 101 | 130 | 175 | uV |
+| Residual bound s/2 | 50 | 65 | 88 | uV |
 
 The figures come from the model bench of the same CI run (signoff run,
-model, at each corner), with ota_core extracted. The model's
+model, at each corner), with every analog leaf extracted. Against the 6-bit
+circuit of commit 9c807c1, Ro is about a third as large, because the 8-bit
+DAC's 1.6 uA flows at every code (design review D8), and f2 is about half as
+high, because of the extracted DAC's tail wiring on fp and fn. The model's
 noise term in is fitted to the transistor noise at each corner, so the model
 gives the split of the noise between the ring and the rest of the circuit
 (about a third of the power is the ring's), not an independent figure.
@@ -197,7 +216,7 @@ The reader takes the ring as it is placed in the drawn core: it reads the
 ring cell's units and traces from build/gds/ota_core.gds and moves and turns
 them with the ring instance's transformation, so a ring placed turned or
 mirrored in the core is read as it will be made. The figures come from the
-stress bench of the CI run at RUN (signoff run, stress, which reads
+stress bench of the CI run at @RUN@ (signoff run, stress, which reads
 build/gds/ota_core.gds).
 
 | Case | Offset | Unit |
@@ -221,7 +240,7 @@ kit's device generators and npn13G2 cell, and the OTA core, ota_core, places
 and wires the input ring, the folded cascode and the CMFB. Every drawn cell
 passes the kit's KLayout DRC deck with zero errors and matches its schematic
 in Magic and netgen, and every row of swale_quad simulates it extracted (CI
-run at RUN, `signoff run` on each configuration in `signoff/`). The top level
+run at @RUN@, `signoff run` on each configuration in `signoff/`). The top level
 is SPICE with estimated wire loads between the blocks.
 
 | Block | Size | Matching |
@@ -241,15 +260,15 @@ is SPICE with estimated wire loads between the blocks.
 ![The other drawn leaves, from left: cal_switches, comparator, level_down, level_up, ptat_reference, trim_dac](plots/leaves_layout.png)
 
 The calibration logic goes through the kit's OpenROAD flow (`flow/run.sh`) to
-a 141.1 x 144.9 um block of 156 cells besides fill (132 after synthesis)
+a 141.1 x 144.9 um block of 196 cells besides fill (164 after synthesis)
 with no routing violation, in the same CI run. With a 5 %
-derate, the worst setup slack is 199.6 ns and the worst hold slack 0.117 ns
+derate, the worst setup slack is 199.6 ns and the worst hold slack 0.126 ns
 over the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. The
-flow's own KLayout deck (the flow's make drc on the CI run's block at
-9c807c1, run once afterwards outside CI) reports 15 findings, all die-level
-density rules of metal, top metal, active and poly, whose fill belongs to the
-chip's assembly. They are not in the violation
-count, and the kit's full DRC deck was not run on the logic.
+flow's own KLayout deck, run once outside CI on the block of the 6-bit logic
+at 9c807c1 (the flow's make drc), reported 15 findings, all die-level density
+rules of metal, top metal, active and poly, whose fill belongs to the chip's
+assembly; it was not rerun on the 8-bit logic. Those findings are not in the
+violation count, and the kit's full DRC deck was not run on the logic.
 
 ## Caveats
 
@@ -261,10 +280,19 @@ count, and the kit's full DRC deck was not run on the logic.
   of at least 5.3 V (plan review R7).
 - The input noise is an estimate from `.noise` on the static circuit. ngspice
   has no periodic noise analysis and its devices are silent in transient.
-- Supply current exceeds 33 uA at fast_hot (37.5 uA). The specification sets
-  that limit at tt only, where it is 25.6 uA.
-- A calibration transient takes 67 to 68 s of CPU on one thread with the core
-  extracted (the tt and fast_hot seed 20 decks of the CI run at 9c807c1, rerun
-  alone under /usr/bin/time),
-  against the 30 s planned. This is a cost of verification, not of the IP.
-- Antenna and density rules of ota_core were not checked.
+- Supply current exceeds 33 uA at fast_hot (40.8 uA with no mismatch, 44.5 uA
+  the largest of its 20 seeds). The specification sets that limit at tt only,
+  where it is 27.9 uA. The 8-bit DAC's 257 units carry 1.6 uA at every code.
+- The reference current leaves its 1 % band for about 30 ns when ready
+  switches, with ptat_reference extracted, so on 1 ms ramps the settling
+  figure reads 40.9 us at slow_cold and 45.3 us at fast_hot with a 3.0 V
+  supply, against 20 us. Three attempts on the reference's wiring are
+  recorded (design note "Reference current glitch at ready's edge,
+  extracted"), and both rows stay unmet in `signoff/pending`. The current is
+  within 0.1 % of its final value before that edge.
+- A calibration transient takes about 300 s of CPU on one thread with every
+  leaf extracted (signoff sim, cal, tt, at 37e2428, beside another run),
+  against the 30 s planned, and the 68 of a CI run set its length (design
+  note "Calibration run time"). This is a cost of verification, not of the IP.
+- Antenna and density rules of ota_core and of the other drawn leaves were
+  not checked.

@@ -11,3 +11,13 @@ The run still misses 30 s. The remaining cost is about 350 thick-oxide PSP devic
 With the core drawn and extracted, the decks of the CI run (signoff run, every configuration, in a fresh clone) take 72 s of CPU at tt and 90 s at fast_hot seed 20, each rerun alone under time. The extracted core adds about 960 capacitors and the resistor body nodes of the cmfb. The run time stays open; the CI run still ends in 16 minutes on eight cores.
 
 With the 32-cycle wait and the reset synchroniser, the decks of the CI run at commit 9c807c1 take 66.9 s of CPU at tt and 67.9 s at fast_hot seed 20, each rerun alone under /usr/bin/time. The three attempts above are the record for this item, which stays open as out of reach; the whole CI run took 14 minutes on eight cores and 100 minutes of CPU, within the two hours that CI allows.
+
+## With the 8-bit trim and every leaf extracted
+
+The 8-bit search (188 cycles against 150) and the six drawn leaves, extracted in every row, took a calibration transient to about 300 s of CPU at tt, run beside a CI run on the same eight cores (signoff sim, cal, tt, ramp_us 0, at 37e2428): 10852 time points, 32003 Newton iterations, 7247 equations, of which device evaluation took 182 s and the sparse factorisation 58 s. About 5500 of the points are the 4 to 16 steps that follow each clock edge, whose 5 ns ramps are breakpoints of the pulse source; the other 3500 fall in the 25 microseconds in which the logic's outputs switch. The 68 calibration runs of a CI run add up to 18300 s, so CI takes about an hour on eight cores against the 30 minutes aimed for. Three attempts on the deck, each on the same run:
+
+1. KLU as the matrix solver (`.options klu`): the transient's operating point failed with a timestep too small.
+2. The clock generated without an analog node, so that its edges are no breakpoints: by XSPICE's d_osc, and by a Verilog wrapper around swale_cal with the clock in its own delays. Each run needed only about 730 time points and 47 s, but d_cosim stopped with "time reversal in Icarus Shim VPI": d_cosim can't take back a step that the analog solver rejects after it has advanced Icarus, and a digital clock advances it at points that are later rejected. The clock stays an analog source read through adc_bridge.
+3. Slower clock ramps, 250 ns instead of 5 ns, so that the step after each breakpoint starts 50 times larger: 8804 time points and 285 s against 298 s, with the same code and the offset within 1.1 nV. The gain is too small to be worth a second clock shape in the benches, so the deck keeps its ramps. (A triangle clock with 1 us ramps set no breakpoints at all, and the 1 us maximum step then sampled it at the same phase each period, so the logic missed most edges.)
+
+The remaining costs are the rows themselves: 60 seeded calibrations and 8 at ramps and corners, each about 400 us of a circuit of about 7000 equations. The CI time stays over the aim and is recorded with the run time in signoff/pending.
