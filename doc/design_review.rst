@@ -342,10 +342,10 @@ that is now built.
        the chopped mode, which is not built yet. .ci/run prints its wall
        time and the CPU time of the commands it ran (its first version
        printed a CPU time of zero, because it called times in a pipeline).
-       CI still takes about an hour on 8 cores, not 30 minutes: the 68
-       calibration transients take about 300 s of CPU each. Three attempts
-       on the deck (KLU, a clock with no analog node, slower clock ramps)
-       are recorded in the design note "Calibration run time"; none is
+       CI took 80 minutes and 556 minutes of CPU on 8 cores (CI run at
+       682d84c), not 30 minutes: the 68 calibration transients take 260 s
+       of CPU each at tt. Three attempts on the deck (KLU, a clock with no
+       analog node, slower clock ramps) are recorded in the design note "Calibration run time"; none is
        kept, and the CI time stays open in signoff/pending.
      - CI wall and CPU time in the README; row cal_runtime in
        signoff/pending
@@ -366,7 +366,8 @@ that is now built.
        the extra current, and the differential gain falls by about 10 dB
        (ac bench at tt with half the DAC current: 93.1 dB, with all of it:
        83.1 dB), still above 70 dB. cm_phase_margin at slow_cold reads 58.3
-       degrees with the 8-bit DAC (signoff sim, cmloop, at 12f0607).
+       degrees with the 8-bit DAC (signoff sim, cmloop, at 12f0607), and
+       58.3 degrees with every leaf extracted (CI run at 682d84c).
      - rows dc_gain, cm_phase_margin and cm_error at every corner
    * - D9
      - make calibrate runs four transients where the README promises one.

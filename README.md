@@ -30,7 +30,7 @@ until reset. The main figure is the input offset after calibration.
 
 Every figure below comes from one run of `.ci/run` in a fresh clone with an
 empty HOME (`signoff run -j 8` on every configuration in `signoff/`, commit
-@RUN@). Every analog leaf is drawn: each row of swale_quad simulates ota_core,
+682d84c). Every analog leaf is drawn: each row of swale_quad simulates ota_core,
 ptat_reference, trim_dac, comparator, cal_switches, level_up and level_down as
 Magic extracts them from their layouts (capacitance only), and only the kit's
 sg13g2_buf_1 buffers and the estimated wire loads between the blocks are
@@ -51,17 +51,17 @@ and over 20 mismatch seeds where the row has them. The datasheet,
 | Output common mode against vref | at most 10 mV | 1.57 mV | fast_hot | ac |
 | Input noise at 10 kHz | at most 50 nV/rtHz | 25.8 nV/rtHz | fast_hot | noise |
 | Offset after calibration, typical, no mismatch | at most 400 uV | 2.41 uV | tt | cal |
-| Offset after calibration, 20 seeds at every corner (locked row, and the 8-bit row) | at most 400 uV, at most 130 uV | @OFFW@ | @OFFWHERE@ | cal |
+| Offset after calibration, 20 seeds at every corner (locked row, and the 8-bit row) | at most 400 uV, at most 130 uV | 87.4 uV | fast_hot seed 12 | cal |
 | Calibration length | at most 200 cycles | 188 cycles | every run | cal |
-| Offset before calibration, 20 seeds (stretch) | printed | @PRETT@ mV largest | tt | cal |
-| Trim range at the input, codes 128 to 255 in the fitted step, 20 seeds | at least 11900, 15300 and 20400 uV | 12097, @RANGETT@ and 21678 uV | slow_cold seed 6, @RANGETTWHERE@, fast_hot seed 2 | cal |
+| Offset before calibration, 20 seeds (stretch) | printed | 4.44 mV largest | tt | cal |
+| Trim range at the input, codes 128 to 255 in the fitted step, 20 seeds | at least 11900, 15300 and 20400 uV | 12097, 15854 and 21678 uV | slow_cold seed 6, tt seed 6, fast_hot seed 2 | cal |
 | Supply current, idle after calibration | at most 33 uA | 27.9 uA | tt | cal |
 | Offset after calibration, avdd ramping over 100 us, rst_n at 5 us | at most 400 uV | 2.41 uV | tt | cal |
 | Offset after calibration, avdd ramping over 10 us, rst_n at 5 us | at most 400 uV | 4.97 uV | fast_hot | cal |
 | Offset after calibration, 1 us ramp, rst_n high at 0.5 us, before the first clock edge | at most 400 uV | 4.98 uV | fast_hot | cal |
 | Output common mode at the end of each reset, from the operating point and after a 10 us ramp | 1.1 to 1.3 V | 1.183 to 1.222 V | fast_hot, slow_cold | cal |
 | Trim code, nominal tt | 32 to 223 | 128 | tt | cal |
-| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | @DRIFT@ | @DRIFTWHERE@ | drift |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds (stretch) | at most 300 uV | 106.6 uV | tt seed 5, 125 C | drift |
 | MOS share of the offset before trim, sigma of 20 seeds (stretch) | at most 300 uV | 292 uV | tt | mos_share |
 | Reference current after ramps of 1 us to 1 ms | at least 0.3 uA | 1.76 uA | slow_cold | startup |
 | Reference settling after avdd passes 90 %, ramps of 1 us and 100 us | at most 20 us | 10.1 us | slow_cold, 100 us ramp | startup |
@@ -72,7 +72,7 @@ and over 20 mismatch seeds where the row has them. The datasheet,
 | npn13G2 Vce through the ramps (cal 100 us, startup 1 us to 1 ms) | at most 1.5 V | 0.87 V | slow_cold, 1 us ramp | cal, startup |
 | npn13G2 base-collector forward bias in operation | at most 0.3 V | 0.00004 V | slow_cold | cal, startup |
 | npn13G2 base-collector forward bias through the ramps (and fast_hot at 3.0 V) | at most 0.3 V | 0.139 V | fast_hot, 1 ms ramp | startup |
-| npn13G2 Vce and Vbc at plus and minus 0.5 V input | 1.5 V, 0.3 V | @OD@ | @ODWHERE@ | overdrive |
+| npn13G2 Vce and Vbc at plus and minus 0.5 V input | 1.5 V, 0.3 V | 1.09 V, -0.021 V | tt, slow_cold | overdrive |
 | Supply at which ready rises, 2 ms ramp | at most 2.95 V | 2.83 V (falls at 2.66 to 2.69 V) | fast_hot | ready |
 | trim_dac at code 128 with round off, and the rounding step | 0.1 unit, 0.9 to 1.1 units | 0.0030 unit, 0.9995 to 1.0003 | slow_cold | dac |
 | trim_dac step from code 127 to 128, 20 seeds | 0.5 to 1.5 steps | 0.86 to 1.17 | slow_cold, seed 14 | dac |
@@ -94,7 +94,7 @@ and over 20 mismatch seeds where the row has them. The datasheet,
 | DRC, LVS of ota_core and the six other drawn leaves | zero errors, match | zero errors, match | | signoff, kit's KLayout deck, Magic and netgen |
 | Planted faults | each caught | 4 of 4 | | signoff faults check |
 
-That CI run took @WALL@ on this machine's eight cores and @CPU@ of CPU. It
+That CI run took 80 minutes (4789 s) on this machine's eight cores and 556 minutes of CPU. It
 ended SIGNOFF PASS for ota_core, ptat_reference, trim_dac, comparator,
 cal_switches, level_up and level_down, and SIGNOFF OPEN for swale_quad, whose
 only failed rows are the two reference-settling rows above: with
@@ -102,8 +102,9 @@ ptat_reference extracted, a 30 ns glitch of the reference current when ready
 switches sets the settling figure of the 1 ms ramps (design note "Reference
 current glitch at ready's edge, extracted"), missed after three recorded
 attempts and listed in `signoff/pending`. The CI time is above the 30 minutes
-aimed for: the 68 calibration transients take about 300 s of CPU each (design
-note "Calibration run time").
+aimed for: the 68 calibration transients took 364 s each on average in that
+run, eight at a time, and 260 s of CPU at tt rerun two at a time (design note
+"Calibration run time").
 
 Against the previous CI run (commit 9c807c1: 6-bit trim, ota_core the only
 extracted cell) the 8-bit DAC's full current, 1.6 uA into the folding nodes,
@@ -272,7 +273,7 @@ GDS and gives its package-stress offset. Both have tests with known answers in
 
 Each is a patch in `tests/faults/` that signoff applies to a copy of the
 project, and each must fail a row that passes without it. The figures below
-are from the faults check of the CI run at @RUN@.
+are from the faults check of the CI run at 682d84c.
 
 | Fault | Slip | Caught by |
 |---|---|---|

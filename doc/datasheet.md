@@ -74,7 +74,7 @@ any case.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run at commit @RUN@, `signoff run` on
+Every figure below comes from the CI run at commit 682d84c, `signoff run` on
 every configuration in `signoff/` in a fresh clone. Each is simulated on the
 whole circuit with every analog leaf (ota_core, ptat_reference, trim_dac,
 comparator, cal_switches, level_up, level_down) extracted from its layout by
@@ -92,10 +92,10 @@ the row has them. Typ is tt.
 | Phase margin, CMFB loop | 58.3 | 61.3 | 66.2 | deg | at least 50 | cmloop |
 | Output common mode against vref | 1.31 | 1.39 | 1.57 | mV | at most 10 | ac |
 | Input noise at 10 kHz | 21.2 | 23.2 | 25.8 | nV/rtHz | at most 50 | noise (.noise) |
-| Offset after calibration, every corner and seed | @OFFMIN@ | 2.41 | @OFFMAX@ | uV | at most 400, and at most 130 for the 8-bit trim | cal |
+| Offset after calibration, every corner and seed | 2.42 | 2.41 | 87.4 | uV | at most 400, and at most 130 for the 8-bit trim | cal |
 | Trim step at the input | 101 | 130 | 175 | uV | | model bench |
 | Calibration length from rst_n, supply up | | 188 | | cycles | at most 200 | cal |
-| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds | | | @DRIFT@ | uV | stretch, at most 300 | drift |
+| Offset shift at -40 C and 125 C after a 27 C trim, 5 seeds | | | 106.6 | uV | stretch, at most 300 | drift |
 | Supply current, idle after calibration | 18.2 | 27.9 | 44.5 | uA | at most 33 at tt | cal |
 | Reference current after a supply ramp | 1.76 | 2.49 | 3.66 | uA | at least 0.3 | startup |
 | Reference settling after avdd passes 90 % | | | 45.3 | us | at most 20; unmet on 1 ms ramps, see Caveats | startup |
@@ -110,13 +110,13 @@ The offset before calibration is the first trial's reading with its rounding
 unit taken out, and the trim range at the input is the shorter side of the
 DAC's span, codes 128 to 255, 127 of the steps fitted over the seed's own eight
 trials. With the 8-bit trim
-the range covers the offset before trim to between 8.6 and 9.3 times its
+the range covers the offset before trim to between 8.6 and 8.8 times its
 20-seed sigma at every corner (design review D1 and D4):
 
 | Corner | Sigma of the offset before trim, 20 seeds | Largest offset before trim | Trim range at the input, smallest of 20 seeds | Range in sigmas | Offset after calibration, median and largest |
 |---|---|---|---|---|---|
 | slow_cold | 1.41 mV | 3.50 mV | 12.10 mV | 8.6 | 25.0 and 53.8 uV |
-| tt | @SIGTT@ mV | @PRETT@ mV | @RANGETT@ mV | @NSIGTT@ | @OFFTT@ uV |
+| tt | 1.83 mV | 4.44 mV | 15.85 mV | 8.7 | 40.4 and 63.5 uV |
 | fast_hot | 2.45 mV | 5.85 mV | 21.68 mV | 8.8 | 48.1 and 87.4 uV |
 
 The offset after calibration is the input-referred offset measured by ratio
@@ -151,7 +151,7 @@ With the supply already up when rst_n rises, done comes after 188 cycles
 (376 us at 500 kHz). When rst_n rises during a supply ramp, the search
 starts 32 cycles after ready. On a 100 us ramp with rst_n high at 5 us, done
 came 229 cycles after rst_n at tt and 234 at slow_cold, about 45 of them spent
-waiting for the supply (CI run at @RUN@). The wait is
+waiting for the supply (CI run at 682d84c). The wait is
 twice the plan's, because a 10 us ramp showed the common-mode loop still
 recovering at the first output reset (design note "Output common mode after a
 fast supply ramp"). A code bit steers its unit into fp when set, and code 128
@@ -216,7 +216,7 @@ The reader takes the ring as it is placed in the drawn core: it reads the
 ring cell's units and traces from build/gds/ota_core.gds and moves and turns
 them with the ring instance's transformation, so a ring placed turned or
 mirrored in the core is read as it will be made. The figures come from the
-stress bench of the CI run at @RUN@ (signoff run, stress, which reads
+stress bench of the CI run at 682d84c (signoff run, stress, which reads
 build/gds/ota_core.gds).
 
 | Case | Offset | Unit |
@@ -240,7 +240,7 @@ kit's device generators and npn13G2 cell, and the OTA core, ota_core, places
 and wires the input ring, the folded cascode and the CMFB. Every drawn cell
 passes the kit's KLayout DRC deck with zero errors and matches its schematic
 in Magic and netgen, and every row of swale_quad simulates it extracted (CI
-run at @RUN@, `signoff run` on each configuration in `signoff/`). The top level
+run at 682d84c, `signoff run` on each configuration in `signoff/`). The top level
 is SPICE with estimated wire loads between the blocks.
 
 | Block | Size | Matching |
@@ -290,8 +290,9 @@ violation count, and the kit's full DRC deck was not run on the logic.
   recorded (design note "Reference current glitch at ready's edge,
   extracted"), and both rows stay unmet in `signoff/pending`. The current is
   within 0.1 % of its final value before that edge.
-- A calibration transient takes about 300 s of CPU on one thread with every
-  leaf extracted (signoff sim, cal, tt, at 37e2428, beside another run),
+- A calibration transient takes 260 s of CPU on one thread with every
+  leaf extracted (its deck at tt from the CI run at 682d84c, rerun two at a
+  time),
   against the 30 s planned, and the 68 of a CI run set its length (design
   note "Calibration run time"). This is a cost of verification, not of the IP.
 - Antenna and density rules of ota_core and of the other drawn leaves were

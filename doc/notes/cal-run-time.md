@@ -21,3 +21,5 @@ The 8-bit search (188 cycles against 150) and the six drawn leaves, extracted in
 3. Slower clock ramps, 250 ns instead of 5 ns, so that the step after each breakpoint starts 50 times larger: 8804 time points and 285 s against 298 s, with the same code and the offset within 1.1 nV. The gain is too small to be worth a second clock shape in the benches, so the deck keeps its ramps. (A triangle clock with 1 us ramps set no breakpoints at all, and the 1 us maximum step then sampled it at the same phase each period, so the logic missed most edges.)
 
 The remaining costs are the rows themselves: 60 seeded calibrations and 8 at ramps and corners, each about 400 us of a circuit of about 7000 equations. The CI time stays over the aim and is recorded with the run time in signoff/pending.
+
+The CI run at 682d84c, with the raised iteration limits and vntol at 10 uV, took 4789 s on eight cores and 556 minutes of CPU, against 3203 s at 2773c7f. The 68 calibration transients took 364 s each on average, from the deck's writing to its trace's, eight at a time; the four tt seeds and the drift and overdrive runs that had stopped early at 2773c7f now run to the end. The static deck at tt from that run, rerun after it two at a time under /usr/bin/time, took 260 s of CPU with vntol at 10 uV and 282 s with 1 uV, so the tolerance shortens the run a little. Why the whole run took 26 minutes longer than at 2773c7f was not measured further; the CI time stays open in signoff/pending.
