@@ -89,7 +89,7 @@ Plan review
      - The 27 C code over-corrects the MOS share of the offset at 125 C.
      - Moderate
      - Folding sources and sinks carry 256 um2 each, which puts the MOS
-       share near 0.22 mV sigma by hand calculation.
+       share near 0.22 mV sigma by calculation, with no simulation.
      - drift bench and mos_share bench (stretch rows)
    * - R9
      - The NMOS sinks give 15 nV/rtHz instead of 10.
@@ -272,7 +272,7 @@ Review of the drawn core, the model and the logic
 The design after the drawn core, the model, the logic's flow and the
 datasheet was reviewed by reading its netlists, layout scripts, stress reader,
 model, benches and a fresh CI run, and the plan of the 8-bit trim and the
-drawn leaves was read by hand. Each finding below is set against the circuit
+drawn leaves was worked through by reading, with no simulation. Each finding below is set against the circuit
 that is now built.
 
 .. list-table::

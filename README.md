@@ -202,7 +202,8 @@ Every other analog leaf is drawn the same way by a script of its own. Every
 row of `signoff/swale_quad.toml` simulates each drawn cell extracted, and each
 has an analog configuration of its own, `signoff/NAME.toml`, with its DRC,
 LVS and one row on the block alone. The top level stays SPICE with estimated
-wire loads between the blocks.
+wire loads between the blocks. Each size below is the bounding box of the
+block's GDS from `make layout` in the CI run at 682d84c, read with KLayout.
 
 | Block | Size | Matching |
 |---|---|---|
@@ -212,7 +213,7 @@ wire loads between the blocks.
 | ota_core | 250 x 170 um | the ring left of the folded cascode with its cn and the fold's cn on one row, the cmfb above the fold with the cmc pads aligned |
 | ptat_reference | 191.5 x 145.3 um | npn13G2 1:8 as a 3 x 3 common centroid of the kit's cell on a 10 um pitch, Q1 in the centre, substrate ties in every channel; MP1 and MP2 a 2 x 4 common centroid of five-finger units, MP1C and MP2C A B B A of ten-finger units, each row between dummies, every mirror finger as wide as in the schematic; resistors as straight strips between dummy strips, the MIM capacitors over the npn array |
 | comparator | 18.3 x 55.4 um | input pair as a cross-quad of four 5u/1u halves with dummies, mirrored about the cell's axis with the cross-coupled latch, the reset switches and the sense inverters; dp lengthened by 0.23 um to even its extracted capacitance with dn |
-| cal_switches | 18.0 x 20.7 um | the inp switch and the inn switch mirrored about an axis with the bp to bn short centred on it, so the two base paths are mirror images (3.87 and 3.86 fF of extracted wiring) |
+| cal_switches | 18.0 x 20.7 um | the inp switch and the inn switch mirrored about an axis with the bp to bn short centred on it, so the two base paths are mirror images (3.87 and 3.86 fF of wiring on bp and bn, summed from the extracted netlist of the CI run at 682d84c) |
 | level_up | 19.3 x 17.3 um | the cross-coupled halves mirrored about the axis between their drains, the dvdd input inverter in a well of its own |
 | level_down | 5.9 x 11.7 um | two dvdd inverters in one well |
 | trim_dac | 205.5 x 245.2 um | the 257 units in one array of 131 rows of two 1u/100u fingers sharing a source, in five bands between n taps, each bit's units in pairs that are point-symmetric about the array's centre, dummy rows at both ends; the master's 31 fingers below, at one corner |

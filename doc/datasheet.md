@@ -241,7 +241,8 @@ and wires the input ring, the folded cascode and the CMFB. Every drawn cell
 passes the kit's KLayout DRC deck with zero errors and matches its schematic
 in Magic and netgen, and every row of swale_quad simulates it extracted (CI
 run at 682d84c, `signoff run` on each configuration in `signoff/`). The top level
-is SPICE with estimated wire loads between the blocks.
+is SPICE with estimated wire loads between the blocks. Sizes are the bounding
+boxes of the GDS from `make layout` in that run, read with KLayout.
 
 | Block | Size | Matching |
 |---|---|---|
@@ -281,7 +282,7 @@ violation count, and the kit's full DRC deck was not run on the logic.
 - The input noise is an estimate from `.noise` on the static circuit. ngspice
   has no periodic noise analysis and its devices are silent in transient.
 - Supply current exceeds 33 uA at fast_hot (40.8 uA with no mismatch, 44.5 uA
-  the largest of its 20 seeds). The specification sets that limit at tt only,
+  the largest of its 20 seeds; cal bench, CI run at 682d84c). The specification sets that limit at tt only,
   where it is 27.9 uA. The 8-bit DAC's 257 units carry 1.6 uA at every code.
 - The reference current leaves its 1 % band for about 30 ns when ready
   switches, with ptat_reference extracted, so on 1 ms ramps the settling
@@ -292,8 +293,7 @@ violation count, and the kit's full DRC deck was not run on the logic.
   within 0.1 % of its final value before that edge.
 - A calibration transient takes 260 s of CPU on one thread with every
   leaf extracted (its deck at tt from the CI run at 682d84c, rerun two at a
-  time),
-  against the 30 s planned, and the 68 of a CI run set its length (design
-  note "Calibration run time"). This is a cost of verification, not of the IP.
+  time), against the 30 s planned, and the 68 of a CI run set its length
+  (design note "Calibration run time"). This is a cost of verification, not of the IP.
 - Antenna and density rules of ota_core and of the other drawn leaves were
   not checked.
