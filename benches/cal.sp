@@ -12,8 +12,8 @@ swale_quad calibration at power-up
 * gear, because trap stopped with a timestep too small at start-up; vntol of
 * 10 uV instead of 1 uV, because with every leaf extracted the operating point
 * failed in some seeds at tt (design note "Operating points that ran out of
-* iterations, every leaf extracted"); reltol still sets the tolerance of every
-* node above 0.1 V
+* iterations, every leaf extracted"); the tolerance is reltol's share plus
+* vntol, so the extra 9 uV weighs only at nodes below about 0.1 V
 .options method=gear reltol=1e-4 xtrtol=7 vntol=1e-5
 
 * supplies: avdd from its operating point, or ramped from 0 when ramp_us is set;

@@ -272,8 +272,8 @@ Review of the drawn core, the model and the logic
 The design after the drawn core, the model, the logic's flow and the
 datasheet was reviewed by reading its netlists, layout scripts, stress reader,
 model, benches and a fresh CI run, and the plan of the 8-bit trim and the
-drawn leaves was worked through by reading, with no simulation. Each finding below is set against the circuit
-that is now built.
+drawn leaves was worked through by reading, with no simulation. Each finding
+below is set against the circuit that is now built.
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +345,9 @@ that is now built.
        CI took 80 minutes and 556 minutes of CPU on 8 cores (CI run at
        682d84c), not 30 minutes: the 68 calibration transients take 260 s
        of CPU each at tt. Three attempts on the deck (KLU, a clock with no
-       analog node, slower clock ramps) are recorded in the design note "Calibration run time"; none is
-       kept, and the CI time stays open in signoff/pending.
+       analog node, slower clock ramps) are recorded in the design note
+       "Calibration run time"; none is kept, and the CI time stays open in
+       signoff/pending.
      - CI wall and CPU time in the README; row cal_runtime in
        signoff/pending
    * - D7

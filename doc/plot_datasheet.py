@@ -1,11 +1,13 @@
 """Draws the datasheet's curves from the run folders of a signoff run of
 swale_quad: the loop gain, the input noise spectrum, a calibration at tt and
-the offsets before and after trim over every sample."""
+the offsets before and after trim over every sample. It prints, per corner,
+the datasheet's table of the offset before trim against the trim range."""
 
 import argparse
 import glob
 import os
 import re
+import statistics
 import sys
 
 import matplotlib
@@ -106,15 +108,29 @@ def calibration(run, png):
 
 def offsets(run, png):
     before, after = [], []
+    samples = {corner: [] for corner in CORNERS}
     for folder in sorted(glob.glob(os.path.join(run, "spec", "cal", "*_sample_*"))):
         corner = os.path.basename(folder).split("_sample_")[0]
         if corner not in CORNERS:
             continue
-        pretrim, residual = printed(os.path.join(folder, "post.log"), ["pretrim_signed_uv", "residual_uv"])
+        pretrim, residual, range_uv = printed(
+            os.path.join(folder, "post.log"), ["pretrim_signed_uv", "residual_uv", "range_uv"])
         before.append(pretrim)
         after.append(residual)
+        samples[corner].append((pretrim, abs(residual), range_uv))
     if not before:
         raise PlotError(f"no calibration samples under {run}")
+    for corner in ("slow_cold", "tt", "fast_hot"):
+        rows = samples[corner]
+        if len(rows) < 2:
+            raise PlotError(f"{len(rows)} calibration samples at {corner}")
+        sigma = statistics.stdev(row[0] for row in rows)
+        shortest = min(row[2] for row in rows)
+        print(f"{corner}: sigma before trim {sigma / 1000:.2f} mV, largest "
+              f"{max(abs(row[0]) for row in rows) / 1000:.2f} mV, shortest half-range "
+              f"{shortest / 1000:.2f} mV, {shortest / sigma:.1f} sigma, after trim median "
+              f"{statistics.median(row[1] for row in rows):.1f} and largest "
+              f"{max(row[1] for row in rows):.1f} uV over {len(rows)} seeds")
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     left.hist([value / 1000 for value in before], bins=12)
     left.set_xlabel("before trim (mV)")

@@ -94,8 +94,8 @@ and over 20 mismatch seeds where the row has them. The datasheet,
 | DRC, LVS of ota_core and the six other drawn leaves | zero errors, match | zero errors, match | | signoff, kit's KLayout deck, Magic and netgen |
 | Planted faults | each caught | 4 of 4 | | signoff faults check |
 
-That CI run took 80 minutes (4789 s) on this machine's eight cores and 556 minutes of CPU. It
-ended SIGNOFF PASS for ota_core, ptat_reference, trim_dac, comparator,
+That CI run took 80 minutes (4789 s) on this machine's eight cores and 556
+minutes of CPU. It ended SIGNOFF PASS for ota_core, ptat_reference, trim_dac, comparator,
 cal_switches, level_up and level_down, and SIGNOFF OPEN for swale_quad, whose
 only failed rows are the two reference-settling rows above: with
 ptat_reference extracted, a 30 ns glitch of the reference current when ready

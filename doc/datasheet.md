@@ -109,9 +109,10 @@ the row has them. Typ is tt.
 The offset before calibration is the first trial's reading with its rounding
 unit taken out, and the trim range at the input is the shorter side of the
 DAC's span, codes 128 to 255, 127 of the steps fitted over the seed's own eight
-trials. With the 8-bit trim
-the range covers the offset before trim to between 8.6 and 8.8 times its
-20-seed sigma at every corner (design review D1 and D4):
+trials. With the 8-bit trim the range covers the offset before trim to
+between 8.6 and 8.8 times its 20-seed sigma at every corner (design review D1
+and D4). `make plots` prints the table below from the cal folders of the same
+CI run (sample sigma, smallest range of the 20 seeds over that sigma):
 
 | Corner | Sigma of the offset before trim, 20 seeds | Largest offset before trim | Trim range at the input, smallest of 20 seeds | Range in sigmas | Offset after calibration, median and largest |
 |---|---|---|---|---|---|
